@@ -1,0 +1,45 @@
+# acablereceiver build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all generated eye pytest signoff test clean
+
+all: generated
+
+# generated bench inputs
+generated: benches/prbs7.inc build/benches/channel_probed.sp build/benches/offset_filter_probed.sp
+
+benches/prbs7.inc: benches/prbs.py
+	$(PYTHON) benches/prbs.py $@
+
+# loops opened for the Tian probes
+build/benches/channel_probed.sp: circuits/channel.sp benches/open_loop.py
+	$(PYTHON) benches/open_loop.py $< channel xinj 2 ctrl $@
+
+build/benches/offset_filter_probed.sp: circuits/offset_filter.sp benches/open_loop.py
+	$(PYTHON) benches/open_loop.py $< offset_filter xamp 2 ctrl $@
+
+# eye at the typical corner, both source swings
+eye: generated
+	$(SIGNOFF) sim signoff/channel.toml eye --corner tt --at source_vpp=0.2,0.4
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# every configuration, timed
+signoff: generated
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  echo "signoff: running $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Eye measurement of the channel output written by the eye bench."""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import prbs  # noqa: E402
+
+UI = prbs.UI_PS * 1e-12
+COMPARE_BITS = 254
+PHASE_STEPS = 64
+SLOPE_SPAN = 10e-12
+
+
+class EyeError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    if not os.path.isfile(path):
+        raise EyeError(f"{path}: file not found")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) < columns:
+                raise EyeError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+            try:
+                values = [float(field) for field in fields[:columns]]
+            except ValueError:
+                raise EyeError(f"{path}:{number}: not a number: {text[:60]!r}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise EyeError(f"{path}:{number}: value is not finite")
+            rows.append(values)
+    if not rows:
+        raise EyeError(f"{path}: no data")
+    return np.array(rows)
+
+
+def read_wave(path):
+    data = read_columns(path, 2)
+    time, volts = data[:, 0], data[:, 1]
+    if len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise EyeError(f"{path}: time is not strictly increasing")
+    return time, volts
+
+
+def read_noise(path):
+    data = read_columns(path, 1)
+    rms = data[-1, -1]
+    if rms < 0:
+        raise EyeError(f"{path}: negative RMS noise")
+    return rms
+
+
+def crossings(time, volts):
+    # interpolate every sign change of the differential output
+    above = volts > 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = volts[index], volts[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def grid_phase(times):
+    angle = 2 * np.pi * times / UI
+    mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return (mean / (2 * np.pi)) % 1.0 * UI
+
+
+def measure(time, volts, noise_rms, bits=None, compare=COMPARE_BITS):
+    if bits is None:
+        bits = prbs.prbs7(prbs.RECORD_BITS)
+    bits = np.array(bits)
+    end = time[-1]
+    start = end - (compare + 1) * UI
+    if start < time[0]:
+        raise EyeError(f"record of {(end - time[0]) * 1e9:.1f} ns is shorter than {compare + 1} unit intervals")
+
+    # find the crossings in the compared window
+    found = crossings(time, volts)
+    found = found[(found >= start) & (found <= end)]
+    if len(found) < 2:
+        raise EyeError("fewer than two crossings in the compared window: the output does not toggle")
+
+    # place the ideal grid on the mean crossing phase
+    phase = grid_phase(found)
+    base = start + ((phase - start) % UI)
+    deviation = (found - phase + UI / 2) % UI - UI / 2
+    jitter_pp = deviation.max() - deviation.min()
+
+    # slice at the eye centre and align the transmitted pattern
+    index = np.arange(compare)
+    centre = np.interp(base + UI / 2 + index * UI, time, volts) > 0
+    best_lag, best_agree = 0, -1
+    for lag in range(len(bits) - compare + 1):
+        agree = int(np.sum(centre == (bits[lag:lag + compare] == 1)))
+        if agree > best_agree:
+            best_lag, best_agree = lag, agree
+    bit_errors = compare - best_agree
+    expected = bits[best_lag:best_lag + compare] == 1
+    if expected.all() or not expected.any():
+        raise EyeError("compared pattern holds one level only")
+
+    # take the inner eye height at the best sampling phase
+    height = -np.inf
+    for step in range(PHASE_STEPS):
+        samples = np.interp(base + (step / PHASE_STEPS) * UI + index * UI, time, volts)
+        height = max(height, samples[expected].min() - samples[~expected].max())
+
+    # divide the output noise by the mean crossing slope
+    slope = np.abs(np.interp(found + SLOPE_SPAN, time, volts) - np.interp(found - SLOPE_SPAN, time, volts)) / (2 * SLOPE_SPAN)
+    rj = noise_rms / np.mean(slope)
+
+    return {
+        "bit_errors": bit_errors,
+        "jitter_pp_ps": jitter_pp * 1e12,
+        "eye_height_mv": height * 1e3,
+        "rj_rms_ps": rj * 1e12,
+        "compared_bits": compare,
+        "crossings": len(found),
+        "pattern_lag_bits": best_lag,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--wave", default="eye_wave.txt")
+    parser.add_argument("--noise", default="eye_noise.txt")
+    args = parser.parse_args(argv)
+    try:
+        time, volts = read_wave(os.path.join(args.dir, args.wave))
+        noise = read_noise(os.path.join(args.dir, args.noise))
+        print(f"eye: {len(time)} points, {(time[-1] - time[0]) * 1e9:.1f} ns")
+        figures = measure(time, volts, noise)
+    except EyeError as error:
+        print(f"eye: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

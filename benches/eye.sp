@@ -1,0 +1,27 @@
+Eye after the cable, PRBS7
+.param corner_index=0
+.param source_vpp=0.2
+
+.include benches/eye_setup.sp
+
+.control
+* estimate output noise at the no-signal point
+noise v(outp,outn) Vpattern dec 10 1k 10g
+setplot noise2
+wrdata eye_noise.txt onoise_total
+let noise_uv = onoise_total*1e6
+echo "out_noise_uv = $&noise_uv"
+
+* run the pattern
+save v(outp) v(outn) v(xdut.ctrl) v(vdd) i(vdd)
+tran 5p 235.2n 0 5p
+let vdiff = v(outp) - v(outn)
+wrdata eye_wave.txt vdiff
+meas tran idd_avg avg i(vdd) from=0 to=235.2n
+meas tran vdd_avg avg v(vdd) from=0 to=235.2n
+let power = -idd_avg*vdd_avg*1000
+echo "power_mw = $&power"
+let ctrl0 = v(xdut.ctrl)[0]
+echo "opamp_out_t0_v = $&ctrl0"
+.endc
+.end

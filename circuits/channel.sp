@@ -1,0 +1,35 @@
+* Uplink channel
+.subckt channel inp inn outp outn hf0 hf1 hf2 mf0 mf1 mf2 ibias vdd vss
+
+* input termination
+xterm inp inn vss term
+XCpi inp vss cparasitic c=30f $ pad and input route
+XCni inn vss cparasitic c=30f
+
+* equalizer core
+xeq inp inn eqp eqn hf0 hf1 hf2 mf0 mf1 mf2 nbias vdd vss eq_core
+XCpe eqp vss cparasitic c=10f
+XCne eqn vss cparasitic c=10f
+
+* limiting stages and offset injection
+xla1 eqp eqn la1p la1n nbias vdd vss la_stage tail_ng=20
+xinj la1p la1n ctrl vref nbias vss offset_inject
+XCp1 la1p vss cparasitic c=10f
+XCn1 la1n vss cparasitic c=10f
+xla2 la1p la1n la2p la2n nbias vdd vss la_stage tail_ng=30
+XCp2 la2p vss cparasitic c=15f $ longer route to the driver
+XCn2 la2n vss cparasitic c=15f
+
+* output driver
+xdrv la2p la2n outp outn nbias vdd vss cml_driver
+XCpo outp vss cparasitic c=30f $ pad and output route
+XCno outn vss cparasitic c=30f
+
+* offset loop
+xfilt outp outn ctrl nbias vdd vss offset_filter
+XCct ctrl vss cparasitic c=10f
+
+* bias
+xbias ibias nbias vref vdd vss bias
+XCnb nbias vss cparasitic c=50f $ nbias spans every block
+.ends

@@ -1,0 +1,43 @@
+* High-frequency CTLE stage
+.subckt ctle_hf inp inn outp outn hf0 hf1 hf2 nbias vdd vss
+
+* loads
+XRp vdd outp vss rppd w=4u l=6.3u $ 427 ohm, 0.27 V drop at tt (ctle_ac)
+XRn vdd outn vss rppd w=4u l=6.3u
+
+* input pair
+XM1 outn inp sp vss sg13_lv_nmos w=60u l=0.13u ng=6 $ gm 8.1 mS (ctle_ac operating point, tt), for DC gain above 0.6 at code 7
+XM2 outp inn sn vss sg13_lv_nmos w=60u l=0.13u ng=6
+
+* tails
+XMtp sp nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12 $ 12 unit fingers, 0.6 mA
+XMtn sn nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12
+
+* degeneration at code 7
+XRs sp sn vss rppd w=2u l=6.8u $ 919 ohm, sets B and the code-7 DC gain of 0.70 (ctle_ac, tt)
+XCs sp sn cap_cmim w=30u l=30u $ 1.35 pF, stage rises 3 dB at 151 MHz (ctle_ac, tt)
+
+* Split each branch resistor around its switch, so that the switch sits at the
+* source common mode and its Ron stays the same on both sides.
+XRa0 sp a0 vss rppd w=2u l=5.5u $ branch 0, about 2 Rs with its switch
+XS0 a0 g0 b0 vss sg13_lv_nmos w=4u l=0.13u
+XRb0 b0 sn vss rppd w=2u l=5.5u
+XRa1 sp a1 vss rppd w=2u l=2.6u $ branch 1, about Rs
+XS1 a1 g1 b1 vss sg13_lv_nmos w=8u l=0.13u
+XRb1 b1 sn vss rppd w=2u l=2.6u
+XRa2 sp a2 vss rppd w=2u l=1.2u $ branch 2, about Rs/2
+XS2 a2 g2 b2 vss sg13_lv_nmos w=16u l=0.13u ng=2
+XRb2 b2 sn vss rppd w=2u l=1.2u
+
+* code inverters
+XP0 g0 hf0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN0 g0 hf0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XP1 g1 hf1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN1 g1 hf1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XP2 g2 hf2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN2 g2 hf2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wire loads
+XCsp sp vss cparasitic c=10f $ degeneration array routing
+XCsn sn vss cparasitic c=10f
+.ends

@@ -1,0 +1,45 @@
+* Mid-frequency CTLE stage
+.subckt ctle_mf inp inn outp outn mf0 mf1 mf2 nbias vdd vss
+
+* loads
+XRp vdd outp vss rppd w=4u l=6.3u $ 427 ohm, 0.28 V drop at tt (ctle_ac)
+XRn vdd outn vss rppd w=4u l=6.3u
+
+* The pair is wider than in ctle_hf to lower its Vgs, because its input sits one
+* load drop below vdd. This keeps the tails 25 mV out of triode at ss_hot
+* (ctle_ac operating point).
+XM1 outn inp sp vss sg13_lv_nmos w=80u l=0.13u ng=8
+XM2 outp inn sn vss sg13_lv_nmos w=80u l=0.13u ng=8
+
+* tails
+XMtp sp nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12 $ 12 unit fingers, 0.6 mA
+XMtn sn nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12
+
+* degeneration at code 7
+XRs sp sn vss rppd w=2u l=6.8u $ 919 ohm, sets B and the code-7 DC gain of 0.70 (ctle_ac, tt)
+XCs sp sn cap_cmim w=40u l=40u $ 2.4 pF, stage rises 3 dB at 88 MHz (ctle_ac, tt)
+
+* Split each branch resistor around its switch, so that the switch sits at the
+* source common mode and its Ron stays the same on both sides.
+XRa0 sp a0 vss rppd w=2u l=5.5u $ branch 0, about 2 Rs with its switch
+XS0 a0 g0 b0 vss sg13_lv_nmos w=4u l=0.13u
+XRb0 b0 sn vss rppd w=2u l=5.5u
+XRa1 sp a1 vss rppd w=2u l=2.6u $ branch 1, about Rs
+XS1 a1 g1 b1 vss sg13_lv_nmos w=8u l=0.13u
+XRb1 b1 sn vss rppd w=2u l=2.6u
+XRa2 sp a2 vss rppd w=2u l=1.2u $ branch 2, about Rs/2
+XS2 a2 g2 b2 vss sg13_lv_nmos w=16u l=0.13u ng=2
+XRb2 b2 sn vss rppd w=2u l=1.2u
+
+* code inverters
+XP0 g0 mf0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN0 g0 mf0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XP1 g1 mf1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN1 g1 mf1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XP2 g2 mf2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN2 g2 mf2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wire loads
+XCsp sp vss cparasitic c=10f $ degeneration array routing
+XCsn sn vss cparasitic c=10f
+.ends

@@ -1,0 +1,130 @@
+Design notes
+============
+
+Each note gives a failure met while the channel was designed, its cause, and the fix. Figures come from
+the bench named in the note, on schematics at the corner given.
+
+Equalizer
+---------
+
+Zeros too high with the first capacitors
+   The first degeneration capacitors put the code-7 zeros at 186 and 115 MHz, and boost at 7/7 was
+   17.96 dB at tt (ctle_ac). The capacitors were enlarged and Rs raised by 6 %, which brought the zeros
+   to 151 and 88 MHz and the boost to 19.4 dB.
+
+Short of B with narrow input pairs
+   With 40 um pairs the boost at ff_cold was 17.95 dB (ctle_ac). The pairs were widened to 60 um, which
+   raised gm, B and the DC gain together.
+
+ctle_mf tails close to triode
+   ctle_mf's input sits one load drop below vdd, so its tails kept only 7 mV above saturation at ss_hot.
+   The ctle_mf pair was widened to 80 um to lower its Vgs. This costs about 15 % of the ctle_hf output
+   pole (1.57 to 1.31 GHz at tt), which ctle_mf loads.
+
+Boost lost to the la1 input
+   The wide la1 pair loads ctle_mf, whose output pole fell to 0.69 GHz at tt, costing about 0.8 dB of
+   boost at 640 MHz. Code 7/7 still gives 18.55 dB at ff_cold, the worst corner, so the pole was left
+   where it is.
+
+Zero reading that can fail
+   The +3 dB reading of a stage zero finds no crossing at low codes. The ctle_ac bench uses it for
+   nothing else, so a failed reading voids no other figure.
+
+Limiting stages and offset loop
+-------------------------------
+
+Op-amp input pair in triode
+   The op-amp's inputs sit only about 0.15 V below vdd. A diode-connected PMOS mirror left the input pair
+   in triode, with 1 to 28 dB of open-loop gain. NMOS source followers now drive the mirror gate and the
+   second-stage gate, holding the pair's drains 0.19 to 0.29 V below vdd (opamp_loop, four corners).
+
+Current density of wide fingers
+   A single 40 um PMOS finger carried 0.29 times the current per width of a 10 um finger, and an 80 um
+   NMOS finger 1.8 times, which gave 4 to 13 mV of systematic offset. Every op-amp finger is now 10 um or
+   less.
+
+Follower ringing and negative phase margin
+   The loop through the follower mirror peaked near 200 MHz, and a large second-stage PMOS gate gave
+   peaking at 30 to 100 MHz with a negative phase margin. 0.5 pF on the mirror node, a 25/1 um
+   second-stage PMOS and a nulling resistor near 1/gm5 give 83 to 94 degrees (opamp_loop).
+
+Systematic op-amp offset
+   Channel-length modulation of the current sink gave 1.3 to 3 mV of systematic offset. Trimming the
+   second-stage PMOS width brought it under 0.7 mV at the four corners (opamp_loop, opamp_vos_mv).
+
+Inject reach at ss_hot
+   The first inject pair reached only -40 mV at la1's input at ss_hot. It was widened to 60 um, and the
+   filter resistor raised from 600 to 710 kohm to keep the cut-off near 67 kHz at tt.
+
+Limiting gain short of the plan
+   la1's gain is about 0.2 V times gm/Id, because its load also carries the inject current, and the
+   short devices' output resistance takes another quarter. la1 gives 2.5 to 3.0 and la2 3.6 to 4.4, so
+   the 22 dB from la1's input to the driver is reached only at ss_cold. The next stage's gate
+   capacitance sets 0.6 to 1.3 GHz of bandwidth a stage. The eye rows still hold at the chosen codes.
+   Closing the plan's 3.5 and 3 GHz targets needs another load, such as a cross-coupled negative
+   conductance, or a smaller driver pair.
+
+Divider for the op-amp input common mode
+   A divider to move the op-amp inputs down was tried and rejected, because rhigh mismatch of 0.27 %
+   sigma for a 441 um2 resistor (30 samples) adds about 1 mV sigma of offset.
+
+Driver and bias
+---------------
+
+Reference Vds against the tails
+   A fixed 2 kohm drop under the reference gave a reference Vds of 0.22 to 0.31 V, because Vgs spreads
+   from 0.42 to 0.52 V over the corners, and tail ratios of 0.93 to 1.05. An rhigh in series with a
+   triode NMOS follows Vgs and holds 0.235 to 0.249 V, and the ratio stays within 4.7 % at the four
+   corners.
+
+Floating ibias port
+   The first bias draft tied its chain to nbias and left the ibias port open, so the tails carried
+   almost nothing. A small rppd strap joins the two.
+
+Driver pair too slow or too short of headroom
+   With 0.13 um pairs, 3 mA needed 0.87 V on the gate at ss_cold and left the tail about 0.08 V. 0.2 um
+   pairs have a lower threshold. Wider pairs (240/0.3 um) slowed the edges to 196 to 244 ps.
+
+Tail kick on nbias
+   The driver's 120-finger tail coupled 15.6 mVpp onto the shared nbias. A local 5 kohm and 1.35 pF
+   filter on its gate cuts that to 0.3 to 0.5 mV.
+
+Driver current above 6 mA
+   Once switched, the driver's tail sits at 0.35 to 0.65 V, above the 0.25 V at which the reference is
+   matched, so it draws 6.4 to 7.3 mA and swings 342 to 353 mVpp. The extra swing is kept, since the
+   eye height gains from it and power stays inside its limit.
+
+Bench cable
+-----------
+
+64 line segments too slow
+   A cable of 64 lossless line segments a side had not finished a 300-bit transient after 15 min of
+   CPU. Six constant-resistance bridged-T sections a side with one lossless line carry the same loss
+   and dispersion and run the same transient in 2.8 s.
+
+Cable common mode pulled down
+   With the DC resistance inside the sections, each section's shunt arm leaked to ground and pulled
+   the 0.9 V input common mode down. The DC resistance is now one series resistor a side, and the
+   receiver's input common mode stays at 0.900 V.
+
+Fit weighting and phase unwrap
+   Weighting the fit by 1/|target| left 1.4 dB errors, and unwrapping the target phase on the coarse
+   fit grid produced a wrong target. The fit is weighted by 1/(Z0 + Za) with the phase at a quarter
+   weight, and the phase is unwrapped on a 1 MHz grid. The worst loss error from 10 MHz to 2 GHz is
+   0.14 dB.
+
+Benches
+-------
+
+Noise analysis with no input
+   The eye bench's .noise found no AC value on the pattern source and aborted. The pattern source now
+   carries ac 1.
+
+Noise data not saved
+   A save command placed ahead of the .noise run limited the saved vectors, and the noise plot was left
+   empty. The save now sits just before the transient.
+
+Stalled eye transient
+   One eye run at tt with codes 7/6 ran for 17 min of CPU without finishing while the block files were
+   still being edited. It was stopped, and the same run later finished in the usual minute. The cause
+   was not found. The eye benches carry a 25 min limit, so a stall fails the run.
