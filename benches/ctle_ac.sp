@@ -13,12 +13,7 @@ xbias ibias nbias vref vdd 0 bias
 XCnb nbias 0 cparasitic c=50f
 
 * code pins
-Vhf0 hf0 0 {vdd*(hf_code - 2*floor(hf_code/2))}
-Vhf1 hf1 0 {vdd*(floor(hf_code/2) - 2*floor(hf_code/4))}
-Vhf2 hf2 0 {vdd*floor(hf_code/4)}
-Vmf0 mf0 0 {vdd*(mf_code - 2*floor(mf_code/2))}
-Vmf1 mf1 0 {vdd*(floor(mf_code/2) - 2*floor(mf_code/4))}
-Vmf2 mf2 0 {vdd*floor(mf_code/4)}
+.include benches/code_pins.sp
 
 * source, 100 ohm differential at 0.9 V common mode
 Vsp srcp 0 dc 0.9 ac 0.5

@@ -10,12 +10,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 100u
 
 * equalizer codes
-Vhf0 hf0 0 {vdd*(hf_code - 2*floor(hf_code/2))}
-Vhf1 hf1 0 {vdd*(floor(hf_code/2) - 2*floor(hf_code/4))}
-Vhf2 hf2 0 {vdd*floor(hf_code/4)}
-Vmf0 mf0 0 {vdd*(mf_code - 2*floor(mf_code/2))}
-Vmf1 mf1 0 {vdd*(floor(mf_code/2) - 2*floor(mf_code/4))}
-Vmf2 mf2 0 {vdd*floor(mf_code/4)}
+.include benches/code_pins.sp
 
 * quiet input at the line common mode
 Vcm cm 0 0.9

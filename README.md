@@ -1,0 +1,120 @@
+# acablereceiver
+
+acablereceiver is one uplink channel of a gigabit cable receiver on IHP SG13G2. It restores 1.28 Gb/s
+NRZ data that arrives through 6 m of AWG34 twinax with 25 dB of loss at 1 GHz, and drives the
+serializer's CML receiver (100 ohm differential, 200 fF per side). A two-stage CTLE with switched
+source degeneration equalizes the cable, two resistively loaded limiting stages restore the swing, an
+active RC offset loop cancels the DC offset, and a CML driver with 50 ohm back-termination drives the
+output. The channel follows the uplink channel of the GBCR2 paper (Characterization and quality control
+test of a gigabit cable receiver ASIC (GBCR2) for the ATLAS Inner Tracker Detector upgrade, section 2),
+without peaking inductors or a retiming phase shifter, and with 1.2 V sg13_lv MOS only.
+
+```
+ cable    +------+   +---------+   +---------+   +-----+   +-----+   +-----------+   100 ohm
+ -------->| term |-->| ctle_hf |-->| ctle_mf |-->| la1 |-->| la2 |-->| cml_driver|---+--> 200 fF/side
+          +------+   +---------+   +---------+   +-----+   +-----+   +-----------+   |
+                      hf<2:0>       mf<2:0>        ^ offset_inject                    |
+                     (eq_core)                     |                                  |
+                                                   +---- offset_filter (RC + opamp) <-+
+ ibias --> bias --> nbias to every tail
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads);
+nothing is extracted yet. They come from `signoff run signoff/channel.toml` on 2026-12-21 on the tree
+committed as ab169e1, whose circuits are unchanged since. Where a row runs at both source swings
+(source_vpp 0.2 V and 0.4 V) or several codes, the worse figure is shown.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Bit errors over 254 PRBS7 bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| Peak-to-peak jitter, PRBS7 after the cable | at most 200 ps | 117.5 | 143.1 | 121.0 | 116.6 | schematic |
+| Inner eye height, differential | at least 150 mV | 219.3 | 306.1 | 189.0 | 224.8 | schematic |
+| Random jitter, RMS (estimate from .noise) | none | 4.8 | 4.0 | 5.0 | 4.8 | schematic |
+| CTLE boost at 640 MHz, codes 7/7 | at least 16 dB | 19.40 | 20.62 | 19.56 | 18.55 | schematic |
+| Output offset, mean and 3 sigma, codes 0/0 | within 20 mV | -1.71 to 1.55 | | | | schematic, 30 samples |
+| Offset-loop phase margin | at least 60 deg | 89.5 | 89.5 | 89.8 | 89.4 | schematic |
+| Offset-loop low cut-off | at most 200 kHz | 66.9 | 72.5 | 41.7 | 114.3 | schematic |
+| Op-amp phase margin in its filter | at least 60 deg | 84.6 | 93.7 | 83.3 | 85.7 | schematic |
+| Power | at most 20 mW | 15.23 | | | | schematic |
+| Jitter with a 2 mV op-amp offset, filter settled with data | at most 200 ps | 129.7 | | | | schematic |
+| Model jitter against transistors | within 20 ps | pending | | | | model not written |
+
+The jitter rows are deterministic jitter over every crossing of the compared record. The random
+jitter is an estimate, the RMS output noise from .noise at the no-signal point divided by the mean
+crossing slope, because ngspice's devices are silent in transient.
+
+The bench cable is held to the full-length line at 10 MHz to 1 GHz by rows of the project's own, with
+25.02 dB of loss at 1 GHz (limit 24.5 to 25.5 dB).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | Cable input, DC-coupled, 100 ohm differential termination on chip |
+| outp, outn | output | CML output, 50 ohm back-termination per side, about 350 mVpp differential into 100 ohm |
+| hf0, hf1, hf2 | static input | High-frequency degeneration code, hf2 the MSB, 0 weakest, 7 strongest |
+| mf0, mf1, mf2 | static input | Mid-frequency degeneration code, mf2 the MSB, 0 weakest, 7 strongest |
+| ibias | input | 100 uA reference current from a source tied to vdd |
+| vdd, vss | supply | 1.08 V to 1.32 V, -40 C to 105 C |
+
+## Equalizer codes
+
+The eye benches run at the codes below, chosen from a sweep of both codes from 5 to 7 at each corner at
+source_vpp 0.2 V, with the chosen codes checked at 0.4 V (runs/code_sweep_2026-12-21.csv, each line
+one `signoff sim signoff/channel.toml eye --corner C --at source_vpp=V --at hf_code=H --at mf_code=M`).
+Code 7/7 over-equalizes the cable at every corner.
+
+| Corner | hf | mf |
+|---|---|---|
+| tt | 5 | 7 |
+| ss_cold | 5 | 6 |
+| ss_hot | 5 | 6 |
+| ff_cold | 5 | 7 |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit under circuits/, and channel.sp is the top level.
+
+| Block | Circuit | Tail current |
+|---|---|---|
+| term | Two 50 ohm rppd legs, centre tap decoupled by a cap_cmim | |
+| ctle_hf | NMOS pair, rppd loads, rppd and cap_cmim degeneration with three switched rppd branches, code-7 zero near 150 MHz | 2 x 0.6 mA |
+| ctle_mf | The same stage with a larger cap_cmim, code-7 zero near 90 MHz | 2 x 0.6 mA |
+| eq_core | ctle_hf followed by ctle_mf | |
+| la_stage | Resistively loaded NMOS pair, 400 ohm rppd loads, used as la1 and la2 | 1.0 and 1.5 mA |
+| offset_inject | NMOS pair on la1's outputs, steered by the op-amp | 0.5 mA |
+| opamp | Two-stage Miller op-amp, NMOS input, follower-driven PMOS mirror | 0.1 mA |
+| offset_filter | Balanced RC integrator of 710 kohm rhigh and 10 pF cap_cmim around the op-amp | |
+| cml_driver | NMOS pair, 50 ohm rppd loads, local tail gate filter | 6 mA nominal |
+| bias | Reference diode whose drain is held at the tails' Vds, and an rhigh divider for the inject reference at 0.75 vdd | 0.12 mA |
+
+## Using it
+
+You need these tools of the machine, which no package registry serves:
+
+- `signoff`, the project's sign-off command. It runs every bench at every corner and judges each figure
+  against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+  that failed is listed in signoff/pending.
+- ngspice 45 and the IHP SG13G2 kit under PDK_ROOT.
+- Python 3 with numpy and pytest, which .ci/run installs.
+
+| Command | What it does |
+|---|---|
+| `make eye` | Runs the eye bench at tt at both source swings and prints its figures |
+| `make test` | Runs the tests of the eye measurement and the loop-opening generator, then `signoff run` on every configuration, timed, then prints signoff/pending |
+| `bash .ci/run` | Installs what the checks use and runs `make test` |
+| `signoff sim signoff/channel.toml BENCH --corner tt` | Runs one bench at one corner |
+
+The benches are plain ngspice decks under benches/. The eye decks write the differential output with
+wrdata, and benches/eye.py measures bit errors, peak-to-peak jitter, eye height and the random-jitter
+estimate from it. benches/cable.sp is generated by benches/cable_fit.py, and benches/prbs7.inc by
+benches/prbs.py.
+
+## Open items
+
+signoff/pending lists what is not met or not built yet: the model and its agreement row, the eq_core
+layout with its own configuration and fault, the second circuit fault, the jitter map, the crossings run
+and the datasheet. doc/design_review.rst holds the review of the plan and doc/design_notes.rst the
+failures met in the design.
