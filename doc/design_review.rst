@@ -104,7 +104,9 @@ Second review
      - The op-amp's input pair is four instances a side of 12/4 um, which holds the output offset to
        sigma 0.54 mV at tt. A new row applies a 2 mV op-amp offset of either sign, with the
        integrator set to the state at which the mean output with data equals the no-signal offset.
-     - Row jitter_opamp_offset (bench eye_offset) at tt, both signs.
+     - Row jitter_opamp_offset (bench eye_offset) at tt, both signs. The case held for the plan's
+       op-amp: with the same bench at tt, 6 mV raised the jitter from 117.5 to 150.2 ps and 20 mV to
+       235.1 ps.
    * - 13
      - A cable shortened to 2 ns of delay changes loss shape, dispersion and impedance, not only
        latency. At 100 MHz it reads 92 ohm and 6.2 dB against the full-length line's 53 ohm and

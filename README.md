@@ -22,8 +22,8 @@ without peaking inductors or a retiming phase shifter, and with 1.2 V sg13_lv MO
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads);
-nothing is extracted yet. They come from `signoff run signoff/channel.toml` on 2026-12-21 on the tree
-committed as ab169e1, whose circuits are unchanged since. Where a row runs at both source swings
+nothing is extracted yet. They come from the `signoff run signoff/channel.toml` that .ci/run made on a
+clean clone of commit 216cf9e on 2026-12-21. Where a row runs at both source swings
 (source_vpp 0.2 V and 0.4 V) or several codes, the worse figure is shown.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
