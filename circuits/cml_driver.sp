@@ -1,13 +1,26 @@
 * CML output driver
 .subckt cml_driver inp inn outp outn nbias vdd vss
 
+* pre-driver loads
+XRpp vdd prep vss rppd w=4u l=5.5u $ 380 ohm, 0.27 V drop
+XRpn vdd pren vss rppd w=4u l=5.5u
+
+* pre-driver pair
+* A small pair keeps la2's load light. The output pair's gate charge sits on the
+* pre-driver instead, behind a 300 ohm load.
+XMp1 pren inp ptail vss sg13_lv_nmos w=40u l=0.13u ng=8
+XMp2 prep inn ptail vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* pre-driver tail, 28 unit fingers
+XMpt ptail nbias vss vss sg13_lv_nmos w=140u l=0.5u ng=28 $ 1.4 mA
+
 * back-termination loads
 XRp vdd outp vss rppd w=20u l=3.6u $ 50 ohm, wide for the 6 mA
 XRn vdd outn vss rppd w=20u l=3.6u
 
 * switching pair
-XM1 outn inp tail vss sg13_lv_nmos w=160u l=0.2u ng=16 $ l=0.2u has lower Vt than 0.13u, so the tail keeps 0.19 V at ss_cold
-XM2 outp inn tail vss sg13_lv_nmos w=160u l=0.2u ng=16
+XM1 outn prep tail vss sg13_lv_nmos w=160u l=0.2u ng=16
+XM2 outp pren tail vss sg13_lv_nmos w=160u l=0.2u ng=16
 
 * Filter the tail gate locally, to keep the switching kick off the shared nbias.
 XRf nbias gate vss rppd w=1u l=19u $ about 5 kohm
@@ -16,4 +29,6 @@ XCf gate vss cap_cmim w=30u l=30u
 * tail, 120 unit fingers
 XMt tail gate vss vss sg13_lv_nmos w=600u l=0.5u ng=120 $ 6 mA at Vds 0.25 V
 XCt tail vss cparasitic c=20f $ tail route
+XCpp prep vss cparasitic c=10f $ pre-driver to pair route
+XCpn pren vss cparasitic c=10f
 .ends
