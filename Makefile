@@ -2,11 +2,14 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated eye pytest signoff test clean
+.PHONY: all generated layout layout-png eye pytest signoff test clean
 
-all: generated
+all: generated layout
 
 # generated bench inputs
 generated: benches/prbs7.inc build/benches/channel_probed.sp build/benches/offset_filter_probed.sp
@@ -21,6 +24,21 @@ build/benches/channel_probed.sp: circuits/channel.sp benches/open_loop.py
 build/benches/offset_filter_probed.sp: circuits/offset_filter.sp benches/open_loop.py
 	$(PYTHON) benches/open_loop.py $< offset_filter xamp 2 ctrl $@
 
+# equalizer core layout, with the EXTBlock that Magic leaves off the resistors
+layout: build/layout/eq_core.gds
+
+build/layout/eq_core.gds: layout/eq_core.tcl layout/add_extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	EQ_CORE_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/eq_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	grep '^eq_core:' build/layout/magic.log
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# layout picture for the datasheet, committed
+layout-png: build/layout/eq_core.gds layout/eq_core_png.py
+	$(KLAYOUT_PYTHON) layout/eq_core_png.py build/layout/eq_core.gds doc/eq_core_layout.png
+
 # eye at the typical corner, both source swings
 eye: generated
 	$(SIGNOFF) sim signoff/channel.toml eye --corner tt --at source_vpp=0.2,0.4
@@ -29,7 +47,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # every configuration, timed
-signoff: generated
+signoff: generated layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "signoff: running $$config"; \

@@ -1,6 +1,12 @@
 * Equalizer AC response
 .include circuits/eq_core.sp
 
+* Termination, bias and the limiting stages load the core as in the channel.
+* A configuration that lists one of these cells replaces the copy included here.
+.include circuits/term.sp
+.include circuits/bias.sp
+.include circuits/la_stage.sp
+
 .param hf_code=7 mf_code=7
 
 * supplies

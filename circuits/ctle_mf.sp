@@ -17,7 +17,10 @@ XMtn sn nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12
 
 * degeneration at code 7
 XRs sp sn vss rppd w=2u l=6.8u $ 919 ohm, sets B and the code-7 DC gain of 0.70 (ctle_ac, tt)
-XCs sp sn cap_cmim w=40u l=40u $ 2.4 pF, stage rises 3 dB at 88 MHz (ctle_ac, tt)
+* Cs in two equal halves with opposite plates, so that each side carries one
+* bottom plate. Together they hold the 2.41 pF of one 40 um square, edges included.
+XCsa sp sn cap_cmim w=28.27u l=28.27u
+XCsb sn sp cap_cmim w=28.27u l=28.27u
 
 * Split each branch resistor around its switch, so that the switch sits at the
 * source common mode and its Ron stays the same on both sides.
@@ -38,8 +41,4 @@ XP1 g1 mf1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XN1 g1 mf1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XP2 g2 mf2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XN2 g2 mf2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-XCsp sp vss cparasitic c=10f $ degeneration array routing
-XCsn sn vss cparasitic c=10f
 .ends

@@ -4,9 +4,4 @@
 * stages
 xhf inp inn midp midn hf0 hf1 hf2 nbias vdd vss ctle_hf
 xmf midp midn outp outn mf0 mf1 mf2 nbias vdd vss ctle_mf
-
-* wire loads
-XCmp midp vss cparasitic c=10f $ stage to stage route
-XCmn midn vss cparasitic c=10f
-XCnb nbias vss cparasitic c=20f $ bias line along both stages
 .ends
