@@ -32,6 +32,9 @@ build/layout/eq_core.gds: layout/eq_core.tcl layout/add_extblock.py
 	rm -f $@
 	EQ_CORE_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/eq_core.tcl </dev/null >build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
+	@# Magic exits with 0 after an error in its script
+	@if grep -q '^Error' build/layout/magic.log || test ! -s $@; then \
+	  tail -20 build/layout/magic.log; echo "layout: Magic did not finish $@"; exit 1; fi
 	grep '^eq_core:' build/layout/magic.log
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
