@@ -1,11 +1,4 @@
-"""Add EXTBlock over the poly resistors of a GDS that Magic wrote.
-
-Magic's IHP SG13G2 output leaves out EXTBlock (111/0) on rppd, and without it
-neither the kit's DRC deck nor a read back into Magic sees a resistor. The
-block is grown 0.18 um around the resistor poly, as the kit's own PCell
-draws it (Rppd.d), and merged where two blocks come closer than their
-minimum space (EXTB.b).
-"""
+"""EXTBlock for Magic's poly resistors"""
 
 import sys
 
@@ -26,6 +19,10 @@ def add_extblock(path):
 
     poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
     marker = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
+    # Magic writes rppd without EXTBlock (111/0). The kit's DRC deck passes it
+    # all the same, but LVS reads the GDS back into Magic and finds no
+    # resistor. Grow the block 0.18 um around body and heads (Rppd.d), and
+    # close gaps under its minimum space (EXTB.b).
     heads = poly.interacting(marker.sized(1))
     resistors = (heads + marker).merged()
     if resistors.is_empty():

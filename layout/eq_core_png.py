@@ -1,4 +1,4 @@
-"""Draw the equalizer core layout as a small PNG for the datasheet."""
+"""Equalizer core layout picture"""
 
 import argparse
 import os
