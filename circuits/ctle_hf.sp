@@ -14,23 +14,26 @@ XMtp sp nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12 $ 12 unit fingers, 0.6 mA
 XMtn sn nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12
 
 * degeneration at code 7
-XRs sp sn vss rppd w=2u l=6.8u $ 919 ohm, sets B and the code-7 DC gain of 0.70 (ctle_ac, tt)
+XRs sp sn vss rppd w=2u l=7.45u $ 1 kohm, code 7, hf zero near 120 MHz
 * Cs in two equal halves with opposite plates, so that each side carries one
 * bottom plate. Together they hold the 1.36 pF of one 30 um square, edges included.
 XCsa sp sn cap_cmim w=21.2u l=21.2u
 XCsb sn sp cap_cmim w=21.2u l=21.2u
 
-* Split each branch resistor around its switch, so that the switch sits at the
-* source common mode and its Ron stays the same on both sides.
-XRa0 sp a0 vss rppd w=2u l=5.5u $ branch 0, about 2 Rs with its switch
-XS0 a0 g0 b0 vss sg13_lv_nmos w=4u l=0.13u
-XRb0 b0 sn vss rppd w=2u l=5.5u
-XRa1 sp a1 vss rppd w=2u l=2.6u $ branch 1, about Rs
-XS1 a1 g1 b1 vss sg13_lv_nmos w=8u l=0.13u
-XRb1 b1 sn vss rppd w=2u l=2.6u
-XRa2 sp a2 vss rppd w=2u l=1.2u $ branch 2, about Rs/2
-XS2 a2 g2 b2 vss sg13_lv_nmos w=16u l=0.13u ng=2
-XRb2 b2 sn vss rppd w=2u l=1.2u
+* Each branch adds one code step of 1 mS to the 1 mS of Rs, so the codes give
+* 1000, 500, 333, 250, 200, 167, 143 and 125 ohm. The eye's best hf codes sit in
+* the middle of that range, where a step moves the resistance by a fifth.
+* Each branch resistor is split around its switch, so that the switch sits at
+* the source common mode and its Ron stays the same on both sides.
+XRa0 sp a0 vss rppd w=4u l=6.37u $ branch 0, 1 kohm with the switch
+XS0 a0 g0 b0 vss sg13_lv_nmos w=10u l=0.13u $ Ron about 140 ohm at tt
+XRb0 b0 sn vss rppd w=4u l=6.37u
+XRa1 sp a1 vss rppd w=4u l=3.05u $ branch 1, 500 ohm
+XS1 a1 g1 b1 vss sg13_lv_nmos w=20u l=0.13u ng=2
+XRb1 b1 sn vss rppd w=4u l=3.05u
+XRa2 sp a2 vss rppd w=4u l=1.39u $ branch 2, 250 ohm
+XS2 a2 g2 b2 vss sg13_lv_nmos w=40u l=0.13u ng=4
+XRb2 b2 sn vss rppd w=4u l=1.39u
 
 * code inverters
 XP0 g0 hf0 vdd vdd sg13_lv_pmos w=1u l=0.13u

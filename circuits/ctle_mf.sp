@@ -16,23 +16,24 @@ XMtp sp nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12 $ 12 unit fingers, 0.6 mA
 XMtn sn nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=12
 
 * degeneration at code 7
-XRs sp sn vss rppd w=2u l=6.8u $ 919 ohm, sets B and the code-7 DC gain of 0.70 (ctle_ac, tt)
-* Cs in two equal halves with opposite plates, so that each side carries one
-* bottom plate. Together they hold the 2.41 pF of one 40 um square, edges included.
+XRs sp sn vss rppd w=2u l=12.85u $ 1.7 kohm, code 7, mf zero near 40 MHz
+* Cs in two equal halves with opposite plates, as in ctle_hf, 2.4 pF in all.
 XCsa sp sn cap_cmim w=28.27u l=28.27u
 XCsb sn sp cap_cmim w=28.27u l=28.27u
 
-* Split each branch resistor around its switch, so that the switch sits at the
-* source common mode and its Ron stays the same on both sides.
-XRa0 sp a0 vss rppd w=2u l=5.5u $ branch 0, about 2 Rs with its switch
+* Each branch adds one code step of a fifth of Rs's conductance, so the codes
+* give 1700, 1417, 1214, 1063, 944, 850, 773 and 708 ohm, about a tenth apart
+* where the eye's best mf codes sit. Each branch resistor is split around its
+* switch, as in ctle_hf.
+XRa0 sp a0 vss rppd w=1u l=15.5u $ branch 0, 8.5 kohm with the switch
 XS0 a0 g0 b0 vss sg13_lv_nmos w=4u l=0.13u
-XRb0 b0 sn vss rppd w=2u l=5.5u
-XRa1 sp a1 vss rppd w=2u l=2.6u $ branch 1, about Rs
-XS1 a1 g1 b1 vss sg13_lv_nmos w=8u l=0.13u
-XRb1 b1 sn vss rppd w=2u l=2.6u
-XRa2 sp a2 vss rppd w=2u l=1.2u $ branch 2, about Rs/2
-XS2 a2 g2 b2 vss sg13_lv_nmos w=16u l=0.13u ng=2
-XRb2 b2 sn vss rppd w=2u l=1.2u
+XRb0 b0 sn vss rppd w=1u l=15.5u
+XRa1 sp a1 vss rppd w=1u l=7.28u $ branch 1, 4.25 kohm
+XS1 a1 g1 b1 vss sg13_lv_nmos w=4u l=0.13u
+XRb1 b1 sn vss rppd w=1u l=7.28u
+XRa2 sp a2 vss rppd w=1u l=3.5u $ branch 2, 2.1 kohm
+XS2 a2 g2 b2 vss sg13_lv_nmos w=8u l=0.13u
+XRb2 b2 sn vss rppd w=1u l=3.5u
 
 * code inverters
 XP0 g0 mf0 vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -10,14 +10,19 @@ foreach stage {hf mf} {
     set size($stage,tail_ng)   12
     set size($stage,pair_l)    0.13
     set size($stage,rs_w)      2
-    set size($stage,rs_l)      6.8
-    set size($stage,branch_w)  2
-    set size($stage,branch_l)  {5.5 2.6 1.2}
-    set size($stage,switch_w)  {4 8 16}
-    set size($stage,switch_ng) {1 1 2}
     set size($stage,inv_pw)    1
     set size($stage,inv_nw)    0.5
 }
+set size(hf,rs_l)      7.45
+set size(hf,branch_w)  4
+set size(hf,branch_l)  {6.37 3.05 1.39}
+set size(hf,switch_w)  {10 20 40}
+set size(hf,switch_ng) {1 2 4}
+set size(mf,rs_l)      12.85
+set size(mf,branch_w)  1
+set size(mf,branch_l)  {15.5 7.28 3.5}
+set size(mf,switch_w)  {4 4 8}
+set size(mf,switch_ng) {1 1 1}
 set size(hf,pair_w)  60
 set size(hf,pair_ng) 6
 set size(hf,cs)      21.2
