@@ -2,7 +2,7 @@
 
 * codes chosen per corner: tt, ss_cold, ss_hot, ff_cold
 .param hf_code={corner_index == 0 ? 5 : corner_index == 1 ? 5 : corner_index == 2 ? 5 : 5}
-.param mf_code={corner_index == 0 ? 7 : corner_index == 1 ? 6 : corner_index == 2 ? 6 : 7}
+.param mf_code={corner_index == 0 ? 7 : corner_index == 1 ? 6 : corner_index == 2 ? 6 : corner_index == 4 ? 6 : 7}
 .param swing={source_vpp}
 
 .include benches/prbs7.inc
