@@ -209,7 +209,13 @@ def write_deck(path, cells, line_delay, skin, tan_delta):
     for index in range(half):
         lines.append(f"X{index + 1} {chain[index]} {chain[index + 1]} cable_section")
     lines.append(f"Rdc {chain[half]} t1 {RDC:.4g}")
-    lines.append(f"T1 t1 0 t2 0 z0={Z0:g} td={line_delay * 1e9:.6g}n")
+
+    # Keep T1 from setting breakpoints, with rel=2, which its slope test can never meet. On the
+    # 1e-20 s steps that ngspice takes near a source corner, that test reads Newton residue as an
+    # edge and sets a breakpoint one delay later, which repeats every delay and grows until the
+    # transient stops. The waves reaching T1 have passed three sections and have no corners to keep.
+    lines.append("* rel=2: no breakpoints from the line, whose input has no corners")
+    lines.append(f"T1 t1 0 t2 0 z0={Z0:g} td={line_delay * 1e9:.6g}n rel=2")
     chain = ["t2"] + [f"r{index}" for index in range(1, half)] + ["out"]
     for index in range(half):
         lines.append(f"X{half + index + 1} {chain[index]} {chain[index + 1]} cable_section")

@@ -14,6 +14,8 @@ UI = prbs.UI_PS * 1e-12
 COMPARE_BITS = 254
 PHASE_STEPS = 64
 SLOPE_SPAN = 10e-12
+STOP_TOLERANCE = 1e-12
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class EyeError(Exception):
@@ -60,6 +62,30 @@ def read_noise(path):
     return rms
 
 
+def parse_time(text):
+    number = text.strip().lower().rstrip("s")
+    factor = SCALE.get(number[-1:], 1.0)
+    if number[-1:] in SCALE:
+        number = number[:-1]
+    try:
+        value = float(number) * factor
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a time: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"not a positive time: {text!r}")
+    return value
+
+
+def parse_lag(text):
+    try:
+        low, high = (int(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected FIRST:LAST bits, got {text!r}") from None
+    if low < 0 or high < low:
+        raise argparse.ArgumentTypeError(f"empty lag range {text!r}")
+    return low, high
+
+
 def crossings(time, volts):
     # interpolate every sign change of the differential output
     above = volts > 0
@@ -75,11 +101,16 @@ def grid_phase(times):
     return (mean / (2 * np.pi)) % 1.0 * UI
 
 
-def measure(time, volts, noise_rms, bits=None, compare=COMPARE_BITS):
+def measure(time, volts, noise_rms, bits=None, compare=COMPARE_BITS, stop=None, lags=None):
     if bits is None:
         bits = prbs.prbs7(prbs.RECORD_BITS)
     bits = np.array(bits)
     end = time[-1]
+
+    # Refuse a record that stops early, because the compared window would slide back into start-up.
+    if stop is not None and end < stop - STOP_TOLERANCE:
+        raise EyeError(f"record stops at {end * 1e9:.3f} ns, short of the transient's {stop * 1e9:.3f} ns")
+
     start = end - (compare + 1) * UI
     if start < time[0]:
         raise EyeError(f"record of {(end - time[0]) * 1e9:.1f} ns is shorter than {compare + 1} unit intervals")
@@ -97,23 +128,31 @@ def measure(time, volts, noise_rms, bits=None, compare=COMPARE_BITS):
     jitter_pp = deviation.max() - deviation.min()
 
     # slice at the eye centre and align the transmitted pattern
+    if len(bits) < compare:
+        raise EyeError(f"pattern of {len(bits)} bits is shorter than the {compare} compared bits")
     index = np.arange(compare)
-    centre = np.interp(base + UI / 2 + index * UI, time, volts) > 0
+    sliced = np.interp(base + UI / 2 + index * UI, time, volts)
+    centre = sliced > 0
     best_lag, best_agree = 0, -1
     for lag in range(len(bits) - compare + 1):
         agree = int(np.sum(centre == (bits[lag:lag + compare] == 1)))
         if agree > best_agree:
             best_lag, best_agree = lag, agree
     bit_errors = compare - best_agree
+    if lags is not None and not lags[0] <= best_lag <= lags[1]:
+        raise EyeError(f"pattern lag of {best_lag} bits is outside {lags[0]}:{lags[1]}")
     expected = bits[best_lag:best_lag + compare] == 1
     if expected.all() or not expected.any():
         raise EyeError("compared pattern holds one level only")
 
-    # take the inner eye height at the best sampling phase
-    height = -np.inf
+    # Take the eye height at the slicing phase alone, where the bit errors are counted and the serializer samples.
+    height = sliced[expected].min() - sliced[~expected].max()
+
+    # find the best of the phases across the unit interval
+    best = -np.inf
     for step in range(PHASE_STEPS):
         samples = np.interp(base + (step / PHASE_STEPS) * UI + index * UI, time, volts)
-        height = max(height, samples[expected].min() - samples[~expected].max())
+        best = max(best, samples[expected].min() - samples[~expected].max())
 
     # divide the output noise by the mean crossing slope
     slope = np.abs(np.interp(found + SLOPE_SPAN, time, volts) - np.interp(found - SLOPE_SPAN, time, volts)) / (2 * SLOPE_SPAN)
@@ -123,6 +162,7 @@ def measure(time, volts, noise_rms, bits=None, compare=COMPARE_BITS):
         "bit_errors": bit_errors,
         "jitter_pp_ps": jitter_pp * 1e12,
         "eye_height_mv": height * 1e3,
+        "eye_height_best_mv": best * 1e3,
         "rj_rms_ps": rj * 1e12,
         "compared_bits": compare,
         "crossings": len(found),
@@ -135,12 +175,23 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--wave", default="eye_wave.txt")
     parser.add_argument("--noise", default="eye_noise.txt")
+    parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS), default="prbs7", help="transmitted pattern")
+    parser.add_argument("--compare", type=int, default=COMPARE_BITS, help="bits compared at the end of the record")
+    parser.add_argument("--stop", type=parse_time, help="transient stop time that the record must reach, e.g. 235.2n")
+    parser.add_argument("--lag", type=parse_lag, help="allowed pattern lag in bits, FIRST:LAST")
     args = parser.parse_args(argv)
+    if args.compare < 2:
+        parser.error(f"--compare needs at least 2 bits, got {args.compare}")
     try:
         time, volts = read_wave(os.path.join(args.dir, args.wave))
         noise = read_noise(os.path.join(args.dir, args.noise))
         print(f"eye: {len(time)} points, {(time[-1] - time[0]) * 1e9:.1f} ns")
-        figures = measure(time, volts, noise)
+        if args.stop is not None:
+            print(f"eye: record must reach {args.stop * 1e9:.3f} ns")
+        if args.lag is not None:
+            print(f"eye: pattern lag must lie in {args.lag[0]}:{args.lag[1]} bits")
+        bits = prbs.pattern_bits(args.pattern)
+        figures = measure(time, volts, noise, bits=bits, compare=args.compare, stop=args.stop, lags=args.lag)
     except EyeError as error:
         print(f"eye: error: {error}", file=sys.stderr)
         return 2

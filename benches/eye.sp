@@ -2,6 +2,7 @@ Eye after the cable, PRBS7
 .param corner_index=0
 .param source_vpp=0.2
 
+.include benches/prbs7.inc
 .include benches/eye_setup.sp
 
 .control
@@ -16,7 +17,11 @@ echo "out_noise_uv = $&noise_uv"
 save v(outp) v(outn) v(xdut.ctrl) v(vdd) i(vdd)
 tran 5p 235.2n 0 5p
 let vdiff = v(outp) - v(outn)
+* Write the times in full, because a step that ends just short of a source corner
+* leaves points 1e-20 s apart, which 11 digits print as one.
+set numdgt=16
 wrdata eye_wave.txt vdiff
+unset numdgt
 meas tran idd_avg avg i(vdd) from=0 to=235.2n
 meas tran vdd_avg avg v(vdd) from=0 to=235.2n
 let power = -idd_avg*vdd_avg*1000

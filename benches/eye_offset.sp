@@ -3,6 +3,7 @@ Eye with the op-amp offset, filter settled with data running
 .param source_vpp=0.2
 .param opamp_vos_mv=2
 
+.include benches/prbs7.inc
 .include benches/eye_setup.sp
 
 * Pull the op-amp's summing node by vos/R, which shifts the settled output by vos
@@ -54,7 +55,11 @@ alterparam ctrl_ic=$&settled
 reset
 tran 5p 235.2n 0 5p
 let vdiff = v(outp) - v(outn)
+* Write the times in full, because a step that ends just short of a source corner
+* leaves points 1e-20 s apart, which 11 digits print as one.
+set numdgt=16
 wrdata eye_wave.txt vdiff
+unset numdgt
 meas tran mean_c avg vdiff from=8n to=107.2n
 let error = 1000*(mean_c - $target)
 echo "settled_mean_error_mv = $&error"

@@ -5,7 +5,6 @@
 .param mf_code={corner_index == 0 ? 7 : corner_index == 1 ? 6 : corner_index == 2 ? 6 : 7}
 .param swing={source_vpp}
 
-.include benches/prbs7.inc
 .include benches/cable.sp
 .include circuits/eq_core.sp
 .include circuits/offset_filter.sp

@@ -124,7 +124,45 @@ Noise data not saved
    A save command placed ahead of the .noise run limited the saved vectors, and the noise plot was left
    empty. The save now sits just before the transient.
 
-Stalled eye transient
-   One eye run at tt with codes 7/6 ran for 17 min of CPU without finishing while the block files were
-   still being edited. It was stopped, and the same run later finished in the usual minute. The cause
-   was not found. The eye benches carry a 25 min limit, so a stall fails the run.
+Eye height at the best phase
+   eye.py first took the inner eye height at the best of 64 phases across the unit interval, but the
+   serializer samples midway between the mean crossings, where eye.py also counts bit errors. For a
+   177 mVpp NRZ wave through a 250 ps pole the best phase reads 161.1 mV and the slicing phase 139.1 mV
+   (test_height_at_slicing_phase_through_pole in tests/test_eye.py). The eye_height row now reads the
+   slicing phase, and the best phase is printed beside it as eye_height_best_mv.
+
+Record cut short
+   eye.py compares the last 254 bits of whatever record it is given, so a record that stopped early
+   still gave figures, with the compared window moved back into the start-up. The eye benches now pass
+   the transient's stop time and the allowed pattern lag of 40 to 44 bits to eye.py, which fails the
+   run when the record stops short or the lag leaves that range. The lag is 42 bits at every corner
+   and swing (runs/eye_robustness_2026-12-22.csv).
+
+Eye transient stopped by the cable's lossless line
+   A 600-bit piece of PRBS15 holding its runs of 15 ones and 14 zeros (bench eye_prbs15) stopped at
+   ss_cold with "Timestep too small" at 267.52 ns, in a run of zeros, and at tt it had reached only
+   292 ns after 25 min of CPU. An earlier PRBS7 eye run at tt with codes 7/6 had also run for 17 min
+   of CPU without finishing.
+
+   The cause is the lossless line T1 in the bench cable. When a 5 ps step ends a few 1e-20 s short of
+   a source corner, ngspice reaches the corner with a step of that size and then doubles its steps
+   back up. T1 tests every accepted point for a change of slope in its incident waves. It divides the
+   Newton residue by these tiny steps, reads an edge, and sets a breakpoint one line delay (2.046 ns)
+   later. The steps are cut again at that breakpoint, so the breakpoints repeat every delay and
+   multiply. At ss_cold the tiny steps began at the source corner at 259.34 ns and numbered 24, 42,
+   49 and 81 at the next delays, and at 267.52 ns Newton failed on the vdd branch until the step fell
+   below its minimum. At tt the chain did not fail but the work at each delay roughly doubled. The
+   same ss_cold run with trapezoidal integration stopped at 263.43 ns, and with T1's breakpoints
+   turned off it finished. The kit's rppd vmax warnings are printed only at the operating point.
+
+   T1 now carries rel=2, which its slope test can never meet, so the line sets no breakpoints. The
+   waves reaching T1 have passed three bridged-T sections and have no corners to resolve, and the
+   5 ps maximum step still bounds every step. The integration settings are unchanged. The PRBS15
+   piece now finishes in 87 s at ss_cold and 91 s at tt, the PRBS7 eye finishes at every corner and
+   both swings in 42 to 55 s, and at ss_cold it gives the same jitter and eye height as before the
+   change. The 17 min run at tt with codes 7/6 was not repeated without the change, and with it
+   that run takes 55 s. The cable bench's figures are unchanged. Every run is listed in
+   runs/eye_robustness_2026-12-22.csv.
+
+   The eye decks write the wave's times with 17 digits, because the tiny steps leave points that
+   11 digits print as one time, which eye.py refuses.

@@ -128,6 +128,114 @@ def test_random_jitter_divides_noise_by_slope():
     assert result["rj_rms_ps"] == pytest.approx(0.2, rel=0.05)
 
 
+def through_pole(amplitude, tau, delay=DELAY, bits=BITS):
+    """NRZ wave with ideal edges through a first-order pole, exact at every sample; also returns the wave as a function."""
+    starts = delay + (prbs.IDLE_UI + np.arange(len(bits))) * UI
+    levels = np.where(np.array(bits) == 1, amplitude, -amplitude)
+    boundary = np.zeros(len(bits) + 1)
+    for k, level in enumerate(levels):
+        boundary[k + 1] = level + (boundary[k] - level) * np.exp(-UI / tau)
+
+    def wave(t):
+        k = np.clip(np.floor((t - delay) / UI).astype(int) - prbs.IDLE_UI, -1, len(bits) - 1)
+        inside = np.clip(k, 0, None)
+        value = levels[inside] + (boundary[inside] - levels[inside]) * np.exp(-(t - starts[inside]) / tau)
+        return np.where(k < 0, 0.0, value), k
+
+    # crossing time within each bit that changes sign, from the exponential
+    changing = np.sign(boundary[:-1]) * np.sign(levels) < 0
+    crossing_times = starts[changing] + tau * np.log(1 - boundary[:-1][changing] / levels[changing])
+    time = np.arange(0.0, starts[-1] + UI, STEP)
+    return time, wave(time)[0], wave, crossing_times
+
+
+def reference_heights(end, sample, crossing_times, compare=254):
+    # place the grid on the circular mean of the exact crossings in the last compare + 1 unit intervals
+    start = end - (compare + 1) * UI
+    inside = crossing_times[(crossing_times >= start) & (crossing_times <= end)]
+    angle = 2 * np.pi * inside / UI
+    phase = (np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)) % 1.0 * UI
+    base = start + (phase - start) % UI
+
+    def height(offset):
+        values, ones = sample(base + offset + np.arange(compare) * UI)
+        return values[ones].min() - values[~ones].max()
+    return height(UI / 2), max(height(step / eye.PHASE_STEPS * UI) for step in range(eye.PHASE_STEPS))
+
+
+def test_height_at_slicing_phase_through_pole():
+    # 177 mVpp through a 250 ps pole: the eye peaks late in the bit, well after the slicing phase
+    time, volts, wave, crossing_times = through_pole(0.0885, 250e-12)
+
+    def sample(t):
+        values, k = wave(t)
+        return values, np.array(BITS)[k] == 1
+    at_slice, at_best = reference_heights(time[-1], sample, crossing_times)
+    assert at_best - at_slice > 15e-3
+    result = run(time, volts)
+    print(f"pole: slicing {result['eye_height_mv']:.2f} mV against {at_slice * 1e3:.2f}, "
+          f"best {result['eye_height_best_mv']:.2f} mV against {at_best * 1e3:.2f}")
+    assert result["bit_errors"] == 0
+    assert result["eye_height_mv"] == pytest.approx(at_slice * 1e3, abs=1.0)
+    assert result["eye_height_best_mv"] == pytest.approx(at_best * 1e3, abs=1.0)
+
+
+def test_height_at_slicing_phase_through_reversed_pole():
+    # the same wave played backwards, so that the eye peaks early in the bit
+    time, volts, wave, crossing_times = through_pole(0.0885, 250e-12)
+    first = DELAY + prbs.IDLE_UI * UI
+    end = time[-1] + STEP
+    reversed_time = np.arange(0.0, end - first, STEP)
+
+    def sample(t):
+        values, k = wave(end - t)
+        return values, np.array(BITS)[k] == 1
+    at_slice, at_best = reference_heights(reversed_time[-1], sample, end - crossing_times)
+    assert at_best - at_slice > 15e-3
+    result = eye.measure(reversed_time, sample(reversed_time)[0], 0.0, bits=BITS[::-1])
+    print(f"reversed pole: slicing {result['eye_height_mv']:.2f} mV against {at_slice * 1e3:.2f}, "
+          f"best {result['eye_height_best_mv']:.2f} mV against {at_best * 1e3:.2f}")
+    assert result["bit_errors"] == 0
+    assert result["eye_height_mv"] == pytest.approx(at_slice * 1e3, abs=1.0)
+    assert result["eye_height_best_mv"] == pytest.approx(at_best * 1e3, abs=1.0)
+
+
+def test_clean_eye_best_equals_slicing_height():
+    result = run(*synthesize())
+    assert result["eye_height_best_mv"] == pytest.approx(300.0, abs=3.0)
+
+
+def test_full_record_meets_its_stop_time():
+    time, volts = synthesize()
+    result = eye.measure(time, volts, 0.0, bits=BITS, stop=time[-1], lags=(45, 45))
+    assert result["pattern_lag_bits"] == 45
+    assert result["bit_errors"] == 0
+
+
+def test_truncated_record_fails():
+    # 20 ns cut still leaves 255 unit intervals, so only the stop time catches it
+    time, volts = synthesize()
+    stop = time[-1]
+    keep = time < stop - 20e-9
+    assert run(time[keep], volts[keep])["pattern_lag_bits"] < 30
+    with pytest.raises(eye.EyeError, match="short of"):
+        eye.measure(time[keep], volts[keep], 0.0, bits=BITS, stop=stop)
+
+
+def test_lag_outside_range_fails_on_either_side():
+    time, volts = synthesize()
+    for lags in ((40, 44), (46, 50)):
+        with pytest.raises(eye.EyeError, match="lag of 45 bits is outside"):
+            eye.measure(time, volts, 0.0, bits=BITS, lags=lags)
+
+
+def test_truncated_record_leaves_lag_range():
+    time, volts = synthesize()
+    keep = time < time[-1] - 20e-9
+    with pytest.raises(eye.EyeError, match="outside 43:47"):
+        eye.measure(time[keep], volts[keep], 0.0, bits=BITS, lags=(43, 47))
+
+
 def test_stuck_output_fails():
     time = np.arange(0.0, 260e-9, STEP)
     with pytest.raises(eye.EyeError, match="does not toggle"):
@@ -146,9 +254,13 @@ def write_run(folder, wave_text, noise_text="1e-4 1e-4\n"):
     (folder / "eye_noise.txt").write_text(noise_text)
 
 
-def command(folder):
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "eye.py"), "--dir", str(folder)],
+def command(folder, *options):
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "eye.py"), "--dir", str(folder), *options],
                           capture_output=True, text=True)
+
+
+def wave_text(time, volts):
+    return "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time[::5], volts[::5]))
 
 
 def test_command_prints_figures(tmp_path):
@@ -185,3 +297,50 @@ def test_missing_noise_file_fails(tmp_path):
     result = command(tmp_path)
     assert result.returncode != 0
     assert "eye_noise.txt" in result.stderr
+
+
+def test_command_checks_stop_and_lag(tmp_path):
+    time, volts = synthesize()
+    write_run(tmp_path, wave_text(time, volts))
+    stop = f"{time[::5][-1] * 1e9:.4f}n"
+    result = command(tmp_path, "--stop", stop, "--lag", "44:46")
+    assert result.returncode == 0, result.stderr
+    assert "pattern_lag_bits = 45" in result.stdout
+    assert "eye_height_best_mv = " in result.stdout
+
+
+@pytest.mark.parametrize("options, reason", [
+    (["--stop", "300n"], "short of"),
+    (["--lag", "40:44"], "outside 40:44"),
+])
+def test_command_fails_short_record_or_wrong_lag(tmp_path, options, reason):
+    time, volts = synthesize()
+    write_run(tmp_path, wave_text(time, volts))
+    result = command(tmp_path, *options)
+    assert result.returncode != 0
+    assert reason in result.stderr
+    assert "bit_errors" not in result.stdout
+
+
+@pytest.mark.parametrize("options", [
+    ["--stop", "abc"],
+    ["--stop", "-5n"],
+    ["--lag", "46:38"],
+    ["--lag", "42"],
+    ["--lag", "a:b"],
+    ["--pattern", "prbs9"],
+    ["--compare", "0"],
+])
+def test_command_refuses_garbled_options(tmp_path, options):
+    time, volts = synthesize()
+    write_run(tmp_path, wave_text(time, volts))
+    result = command(tmp_path, *options)
+    assert result.returncode != 0
+    assert "bit_errors" not in result.stdout
+
+
+def test_stop_time_suffixes():
+    assert eye.parse_time("235.2n") == pytest.approx(235.2e-9)
+    assert eye.parse_time("469.55ns") == pytest.approx(469.55e-9)
+    assert eye.parse_time("2.352e-7") == pytest.approx(235.2e-9)
+    assert eye.parse_lag("38:46") == (38, 46)
