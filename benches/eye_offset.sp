@@ -7,8 +7,8 @@ Eye with the op-amp offset, filter settled with data running
 .include benches/eye_setup.sp
 
 * Pull the op-amp's summing node by vos/R, which shifts the settled output by vos
-* as the op-amp's own input offset would. R is the filter's 710 kohm at tt.
-.param filter_ohm=710k
+* as the op-amp's own input offset would. R is the filter's 1.2 Mohm at tt.
+.param filter_ohm=1.2meg
 Ivos xdut.xfilt.inm 0 {opamp_vos_mv*1m/filter_ohm}
 
 * Start the integrator from a chosen state, its summing nodes balanced.
