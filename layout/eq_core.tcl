@@ -34,6 +34,11 @@ set size(mf,cs)      28.27
 # contact pads and strip offsets below assume.
 set short_l 0.13
 
+# A branch half longer than fold_l is drawn as two series segments of half
+# its length, folded at the outer end, so that it does not widen the array.
+# LVS adds the two lengths back up.
+set fold_l 10.0
+
 # Check what the drawing assumes
 foreach stage {hf mf} {
     if {$size($stage,pair_ng) % 2 != 0} {
@@ -134,17 +139,49 @@ proc gate_pad {x y direction} {
     rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $direction * 0.41}]
 }
 
-# Rows shared by both stages
+# Degeneration array rows
+
+proc folded {stage k} {
+    global size fold_l
+    return [expr {[lindex $size($stage,branch_l) $k] > $fold_l}]
+}
+
+proc drawn_length {stage k} {
+    global size
+    set length [lindex $size($stage,branch_l) $k]
+    return [expr {[folded $stage $k] ? $length / 2.0 : $length}]
+}
+
+proc fold_pitch {stage} {
+    global size
+    return [expr {$size($stage,branch_w) + 1.2}]
+}
+
+# Room below and above the centre of switch k, for its finger column, gate
+# pads and branch rows
+proc band {stage k} {
+    global size
+    set fingers [lindex $size($stage,switch_ng) $k]
+    set unit [expr {[lindex $size($stage,switch_w) $k] / $fingers}]
+    set column [expr {$fingers * $unit + ($fingers - 1) * 1.24}]
+    set row_half [expr {$size($stage,branch_w) / 2.0 + 0.58}]
+    set rows_below [expr {[folded $stage $k] ? [fold_pitch $stage] + $row_half : $row_half}]
+    set below [expr {max($column / 2.0 + 0.55, $rows_below)}]
+    set above [expr {max($column / 2.0 + 1.25, $row_half)}]
+    return [list $below $above]
+}
 
 proc array_height {stage} {
     global size
     set height 0.0
-    foreach width $size($stage,switch_w) fingers $size($stage,switch_ng) {
-        set unit [expr {$width / $fingers}]
-        set height [expr {$height + $fingers * ($unit + 1.24) + 0.56}]
+    foreach k {0 1 2} {
+        lassign [band $stage $k] below above
+        set height [expr {$height + $below + $above}]
     }
     return [expr {$height + $size($stage,rs_w)}]
 }
+
+# Rows shared by both stages
 
 set pair_finger 0.0
 set tail_finger 0.0
@@ -177,26 +214,39 @@ set row(vdd)       [expr {$row(load) + $load_l / 2.0 - 0.1}]
 set row(top)       [expr {$row(vdd) + 3.1}]
 set height         [expr {$row(top) + 0.5}]
 
-# Stage columns, from the axis out: branch ends, source trunks, capacitor
-# halves, vdd column and the tap column at the stage edge
+# Stage columns, from the axis out: tie columns beside the switches, branch
+# ends, source trunks, capacitor halves, vdd column and the tap column at the
+# stage edge. Where the other stage's taller array leaves room, the capacitor
+# halves sit above this stage's array instead, over its trunks.
+set tie_inner 0.9
+set tie_outer 1.4
+set branch_inner 2.4
+
 proc stage_geometry {stage} {
-    global size
+    global size branch_inner row
     set reach 0.0
-    foreach length $size($stage,branch_l) {
-        set reach [expr {max($reach, $length + 0.86)}]
+    foreach k {0 1 2} {
+        set reach [expr {max($reach, [drawn_length $stage $k] + 0.86)}]
     }
-    set branch_end [expr {max($reach + 1.5, ($size($stage,rs_l) + 0.86) / 2.0 + 0.5)}]
+    set branch_end [expr {max($reach + $branch_inner, ($size($stage,rs_l) + 0.86) / 2.0 + 0.5)}]
     set trunk [expr {$branch_end + 1.5}]
     set cs $size($stage,cs)
-    set cap_x [expr {$trunk + 1.5 + $cs / 2.0 + 0.6}]
-    set cap_edge [expr {$cap_x + $cs / 2.0 + 0.6}]
+    set room [expr {$row(tap_mid) - $row(array) - [array_height $stage]}]
+    set caps_above [expr {$room >= $cs + 10.4}]
+    if {$caps_above} {
+        set cap_x [expr {$cs / 2.0 + 1.1}]
+        set cap_edge [expr {max($cap_x + $cs / 2.0 + 0.6, $trunk + 1.5)}]
+    } else {
+        set cap_x [expr {$trunk + 1.5 + $cs / 2.0 + 0.6}]
+        set cap_edge [expr {$cap_x + $cs / 2.0 + 0.6}]
+    }
     return [dict create branch_end $branch_end trunk $trunk cap_x $cap_x \
-        cap_edge $cap_edge half [expr {$cap_edge + 3.1}]]
+        caps_above $caps_above cap_edge $cap_edge half [expr {$cap_edge + 3.1}]]
 }
 
 # One CTLE stage about the axis ax
 proc stage {stage} {
-    global size row ax height short_l
+    global size row ax height short_l tie_inner tie_outer
     set geometry [stage_geometry $stage]
     dict with geometry {}
     set trunk_bottom $row(array)
@@ -240,7 +290,9 @@ proc stage {stage} {
     rect metal3 [expr {-$load_edge}] $row(out_n) $load_edge [expr {$row(out_n) + 0.5}]
     rect metal3 [expr {-$half}] $row(vdd) $half [expr {$row(vdd) + 2.5}]
 
-    # input pair in ABBA, the right half mirrored; one band a net across it
+    # Input pair in ABBA, the right half mirrored, with one band a net across
+    # it. Its strips carry metal2 only under their own band, because full
+    # metal2 strips couple each drain to its source.
     set pair_l $size($stage,pair_l)
     set pitch [expr {$pair_l + 0.38}]
     set finger [expr {$size($stage,pair_w) / $size($stage,pair_ng)}]
@@ -258,7 +310,7 @@ proc stage {stage} {
         set x [expr {($index - 1.5) * $step}]
         set flip [expr {$index < 2 ? 1 : -1}]
         device M${role}${index}_$stage sg13_lv_nmos $x $pair_y [expr {$index < 2 ? "0" : "h"}] \
-            w $finger l $pair_l nf $unit_nf conn_gates 1 viagate 0
+            w $finger l $pair_l nf $unit_nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
         for {set strip 0} {$strip <= $unit_nf} {incr strip} {
             set strip_x [expr {$x + $flip * ($strip - $unit_nf / 2.0) * $pitch}]
             if {$strip % 2 == 0} {
@@ -266,6 +318,7 @@ proc stage {stage} {
             } else {
                 set net [expr {$role eq "A" ? "sp" : "sn"}]
             }
+            via 1 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band - 0.05}]
             via 2 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band - 0.05}]
         }
 
@@ -353,15 +406,21 @@ proc stage {stage} {
 
     # Degeneration array, mirrored about the axis. Each switch sits on the
     # axis, drain (a) to the left and source (b) to the right; a switch of
-    # several fingers is a column of one-finger devices.
+    # several fingers is a column of one-finger devices. The gate lines run
+    # down over the tie columns and step out to the inverters below.
     set strip_offset [expr {$short_l / 2.0 + 0.19}]
-    set gate_lines {0 3.5 -3.5}
+    set gate_lines {0 1.15 -1.15}
+    set inverter_lines {0 3.5 -3.5}
+    set step_y [expr {$row(tap_low) - 0.8}]
     set y $row(array)
     foreach k {2 1 0} {
         set fingers [lindex $size($stage,switch_ng) $k]
         set unit_w [expr {[lindex $size($stage,switch_w) $k] / $fingers}]
+        set column [expr {$fingers * $unit_w + ($fingers - 1) * 1.24}]
+        lassign [band $stage $k] below above
+        set branch_y [expr {$y + $below}]
         set centres {}
-        set centre [expr {$y + 0.55 + $unit_w / 2.0}]
+        set centre [expr {$branch_y - $column / 2.0 + $unit_w / 2.0}]
         for {set f 0} {$f < $fingers} {incr f} {
             lappend centres $centre
             device S${k}${f}_$stage sg13_lv_nmos 0 $centre 0 w $unit_w l $short_l nf 1 viagate 0
@@ -380,30 +439,49 @@ proc stage {stage} {
 
         # gate up, across to its line and down to the inverter
         set line [lindex $gate_lines $k]
+        set inverter_line [lindex $inverter_lines $k]
         set gate_top [expr {$high + $unit_w / 2.0}]
         rect metal1 -0.15 [expr {$gate_top + 0.14}] 0.15 [expr {$gate_top + 0.6}]
         via 1 -0.1 [expr {$gate_top + 0.32}] 0.1 [expr {$gate_top + 0.52}]
         rect metal2 [expr {min(0, $line) - 0.25}] [expr {$gate_top + 0.25}] [expr {max(0, $line) + 0.25}] [expr {$gate_top + 0.65}]
         via 2 [expr {$line - 0.1}] [expr {$gate_top + 0.35}] [expr {$line + 0.1}] [expr {$gate_top + 0.55}]
-        rect metal3 [expr {$line - 0.25}] [expr {$row(inv_mid) - 0.3}] [expr {$line + 0.25}] [expr {$gate_top + 0.65}]
+        rect metal3 [expr {$line - 0.25}] $step_y [expr {$line + 0.25}] [expr {$gate_top + 0.65}]
+        rect metal3 [expr {min($line, $inverter_line) - 0.25}] $step_y [expr {max($line, $inverter_line) + 0.25}] [expr {$step_y + 0.5}]
+        rect metal3 [expr {$inverter_line - 0.25}] [expr {$row(inv_mid) - 0.3}] [expr {$inverter_line + 0.25}] [expr {$step_y + 0.5}]
 
         # branch halves, inner ends to the switch, outer ends to the trunks
-        set branch_y [expr {($low + $high) / 2.0}]
-        set length [lindex $size($stage,branch_l) $k]
+        set length [drawn_length $stage $k]
         set span [expr {$length + 0.86}]
+        set width $size($stage,branch_w)
         foreach side {-1 1} name {a b} {
             set res_x [expr {$side * ($branch_end - $span / 2.0)}]
-            device R${name}${k}_$stage rppd $res_x $branch_y 90 w $size($stage,branch_w) l $length bar 0 guard 0
             set inner [expr {$res_x - $side * ($length / 2.0 + 0.055)}]
+            set inner_far [expr {$res_x - $side * ($length / 2.0 + 0.425)}]
             set outer [expr {$res_x + $side * ($length / 2.0 + 0.055)}]
             set outer_far [expr {$res_x + $side * ($length / 2.0 + 0.425)}]
+            device R${name}${k}_$stage rppd $res_x $branch_y 90 w $width l $length bar 0 guard 0
             rect metal2 $inner [expr {$branch_y - 0.2}] [expr {$side * ($strip_offset - 0.1)}] [expr {$branch_y + 0.2}]
+            if {[folded $stage $k]} {
+                # second segment one row down, joined at the outer heads and
+                # taken from its inner head to the trunk on metal4
+                set return_y [expr {$branch_y - [fold_pitch $stage]}]
+                device R${name}${k}_${stage}_return rppd $res_x $return_y 90 w $width l $length bar 0 guard 0
+                rect metal2 $outer [expr {$return_y - 0.3}] $outer_far [expr {$branch_y + 0.3}]
+                via 2 [expr {min($inner, $inner_far) + 0.085}] [expr {$return_y - 0.5}] [expr {max($inner, $inner_far) - 0.085}] [expr {$return_y + 0.5}]
+                via 3 [expr {min($inner, $inner_far) + 0.085}] [expr {$return_y - 0.4}] [expr {max($inner, $inner_far) - 0.085}] [expr {$return_y + 0.4}]
+                rect metal4 [expr {($inner + $inner_far) / 2.0}] [expr {$return_y - 0.6}] [expr {$side * ($trunk + 0.5)}] [expr {$return_y + 0.6}]
+                continue
+            }
             via 2 [expr {min($outer, $outer_far) + 0.085}] [expr {$branch_y - 0.5}] [expr {max($outer, $outer_far) - 0.085}] [expr {$branch_y + 0.5}]
             rect metal3 $outer [expr {$branch_y - 0.6}] [expr {$side * ($trunk + 0.5)}] [expr {$branch_y + 0.6}]
             via 3 [expr {$side * $trunk - 0.3}] [expr {$branch_y - 0.4}] [expr {$side * $trunk + 0.3}] [expr {$branch_y + 0.4}]
         }
-        set y [expr {$gate_top + 1.25}]
+        set y [expr {$branch_y + $above}]
     }
+
+    # tie columns beside the switches, from the lower tap strip up to Rs
+    ptap [expr {-$tie_outer}] $row(tap_low) [expr {-$tie_inner}] [expr {$y - 0.8}]
+    ptap $tie_inner $row(tap_low) $tie_outer [expr {$y - 0.8}]
 
     # Rs across the axis
     set rs_l $size($stage,rs_l)
@@ -418,23 +496,48 @@ proc stage {stage} {
     }
 
     # Cs halves: XCsa (top plate sp) on the left, XCsb (top plate sn) on the
-    # right. Each bottom plate crosses the array on metal5 to the far trunk,
-    # where the other half's top plate lands on it through TopVia1.
+    # right. Each bottom plate crosses on metal5 to the far trunk, where the
+    # other half's top plate lands on it through TopVia1.
     set cs $size($stage,cs)
-    set cap_y [expr {($row(array) + $rs_y + $size($stage,rs_w) / 2.0) / 2.0}]
+    set rs_top [expr {$rs_y + $size($stage,rs_w) / 2.0}]
+    if {$caps_above} {
+        set cap_y [expr {($rs_top + $row(tap_mid)) / 2.0}]
+    } else {
+        set cap_y [expr {($row(array) + $rs_top) / 2.0}]
+    }
     device XCsa_$stage cap_cmim [expr {-$cap_x}] $cap_y 0 w $cs l $cs
     device XCsb_$stage cap_cmim $cap_x $cap_y 0 w $cs l $cs
     set plate_inner [expr {$cap_x - $cs / 2.0 - 0.6}]
-    foreach side {-1 1} offset {4.0 -4.0} {
-        set bridge_y [expr {$cap_y + $offset}]
-        set x [expr {$side * $trunk}]
-        rect metal5 [expr {-$side * ($plate_inner + 0.1)}] [expr {$bridge_y - 1.5}] [expr {$side * ($trunk + 0.8)}] [expr {$bridge_y + 1.5}]
-        via 4 [expr {$x - 0.3}] [expr {$bridge_y - 1.3}] [expr {$x + 0.3}] [expr {$bridge_y - 0.7}]
-        rect metal6 [expr {$side * ($cap_x - $cs / 4.0)}] [expr {$bridge_y - 0.4}] [expr {$side * ($trunk - 0.9)}] [expr {$bridge_y + 1.6}]
-        rect via5 [expr {$x - 0.5}] [expr {$bridge_y + 0.1}] [expr {$x + 0.5}] [expr {$bridge_y + 1.1}]
+    set plate_half [expr {$cs / 2.0 + 0.6}]
+
+    # Above the array, the bridges pass below and above the halves, one from
+    # each bottom plate, and each top plate comes down to its bridge over its
+    # own trunk.
+    if {$caps_above} {
+        foreach side {-1 1} direction {-1 1} {
+            set bridge_y [expr {$cap_y + $direction * ($plate_half + 2.1)}]
+            set x [expr {$side * $trunk}]
+            set plate_x [expr {-$side * $cap_x}]
+            rect metal5 [expr {$plate_x - $side * 1.5}] $bridge_y [expr {$plate_x + $side * 1.5}] $cap_y
+            rect metal5 [expr {$plate_x - $side * 1.5}] [expr {$bridge_y - 1.5}] [expr {$side * ($trunk + 0.8)}] [expr {$bridge_y + 1.5}]
+            via 4 [expr {$x - 0.3}] [expr {$bridge_y - 1.3}] [expr {$x + 0.3}] [expr {$bridge_y - 0.7}]
+            rect metal6 $x [expr {$cap_y - 1.0}] [expr {$side * $cap_x}] [expr {$cap_y + 1.0}]
+            rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] [expr {$bridge_y - $direction * 0.4}]
+            rect metal6 [expr {$x - 1.0}] [expr {$bridge_y - 0.4}] [expr {$x + 1.0}] [expr {$bridge_y + 1.6}]
+            rect via5 [expr {$x - 0.5}] [expr {$bridge_y + 0.1}] [expr {$x + 0.5}] [expr {$bridge_y + 1.1}]
+        }
+    } else {
+        foreach side {-1 1} offset {4.0 -4.0} {
+            set bridge_y [expr {$cap_y + $offset}]
+            set x [expr {$side * $trunk}]
+            rect metal5 [expr {-$side * ($plate_inner + 0.1)}] [expr {$bridge_y - 1.5}] [expr {$side * ($trunk + 0.8)}] [expr {$bridge_y + 1.5}]
+            via 4 [expr {$x - 0.3}] [expr {$bridge_y - 1.3}] [expr {$x + 0.3}] [expr {$bridge_y - 0.7}]
+            rect metal6 [expr {$side * ($cap_x - $cs / 4.0)}] [expr {$bridge_y - 0.4}] [expr {$side * ($trunk - 0.9)}] [expr {$bridge_y + 1.6}]
+            rect via5 [expr {$x - 0.5}] [expr {$bridge_y + 0.1}] [expr {$x + 0.5}] [expr {$bridge_y + 1.1}]
+        }
     }
 
-    # code inverters below the array, each drain under its switch gate line
+    # code inverters below the array, each drain under the foot of its gate line
     set inv_n $row(inv_n)
     set inv_p $row(inv_p)
     set inv_mid $row(inv_mid)
@@ -442,7 +545,7 @@ proc stage {stage} {
     set nw $size($stage,inv_nw)
     set inverters {}
     foreach k {0 1 2} {
-        set line [lindex $gate_lines $k]
+        set line [lindex $inverter_lines $k]
         set x [expr {$line + $strip_offset}]
         lappend inverters $x
         device IP${k}_$stage sg13_lv_pmos $x $inv_p 0 w $pw l $short_l nf 1 viagate 0
