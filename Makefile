@@ -7,7 +7,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated layout layout-png eye prbs15 pytest signoff test clean
+.PHONY: all generated layout layout-png eye prbs15 crossings pytest signoff test clean
 
 all: generated layout
 
@@ -52,6 +52,14 @@ eye: generated
 # PRBS15 piece with the longest runs, no row judges it
 prbs15: generated
 	$(SIGNOFF) sim signoff/channel.toml eye_prbs15 --corner ss_cold,tt --at source_vpp=0.2
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# kept out of signoff/ so that CI does not run it. The figures go to runs/,
+# failures too, so a missed row does not stop the copy.
+crossings: generated layout
+	-$(SIGNOFF) run crossings/channel_crossings.toml
+	cp build/signoff/channel_crossings/spec/values.csv runs/crossings_$$(date +%Y-%m-%d).csv
+	@echo "crossings: wrote runs/crossings_$$(date +%Y-%m-%d).csv"
 
 pytest:
 	$(PYTHON) -m pytest -v tests

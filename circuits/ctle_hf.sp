@@ -20,20 +20,21 @@ XRs sp sn vss rppd w=2u l=7.45u $ 1 kohm, code 7, hf zero near 120 MHz
 XCsa sp sn cap_cmim w=21.2u l=21.2u
 XCsb sn sp cap_cmim w=21.2u l=21.2u
 
-* Each branch adds one code step of 1 mS to the 1 mS of Rs, so the codes give
-* 1000, 500, 333, 250, 200, 167, 143 and 125 ohm. The eye's best hf codes sit in
-* the middle of that range, where a step moves the resistance by a fifth.
+* Branches of 2, 4 and 8 mS beside the 1 mS of Rs give 1000, 333, 200, 143,
+* 111, 91, 77 and 67 ohm for codes 7 down to 0. Fast corners want little hf
+* boost, so the low codes reach down to where the eye gets worse again, and the
+* best hf code stays inside the range at every corner.
 * Each branch resistor is split around its switch, so that the switch sits at
 * the source common mode and its Ron stays the same on both sides.
-XRa0 sp a0 vss rppd w=4u l=6.37u $ branch 0, 1 kohm with the switch
+XRa0 sp a0 vss rppd w=8u l=5.29u $ branch 0, 500 ohm with the switch
 XS0 a0 g0 b0 vss sg13_lv_nmos w=10u l=0.13u $ Ron about 140 ohm at tt
-XRb0 b0 sn vss rppd w=4u l=6.37u
-XRa1 sp a1 vss rppd w=4u l=3.05u $ branch 1, 500 ohm
+XRb0 b0 sn vss rppd w=8u l=5.29u
+XRa1 sp a1 vss rppd w=8u l=2.51u $ branch 1, 250 ohm
 XS1 a1 g1 b1 vss sg13_lv_nmos w=20u l=0.13u ng=2
-XRb1 b1 sn vss rppd w=4u l=3.05u
-XRa2 sp a2 vss rppd w=4u l=1.39u $ branch 2, 250 ohm
+XRb1 b1 sn vss rppd w=8u l=2.51u
+XRa2 sp a2 vss rppd w=8u l=1.12u $ branch 2, 125 ohm
 XS2 a2 g2 b2 vss sg13_lv_nmos w=40u l=0.13u ng=4
-XRb2 b2 sn vss rppd w=4u l=1.39u
+XRb2 b2 sn vss rppd w=8u l=1.12u
 
 * code inverters
 XP0 g0 hf0 vdd vdd sg13_lv_pmos w=1u l=0.13u

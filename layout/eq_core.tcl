@@ -14,8 +14,8 @@ foreach stage {hf mf} {
     set size($stage,inv_nw)    0.5
 }
 set size(hf,rs_l)      7.45
-set size(hf,branch_w)  4
-set size(hf,branch_l)  {6.37 3.05 1.39}
+set size(hf,branch_w)  8
+set size(hf,branch_l)  {5.29 2.51 1.12}
 set size(hf,switch_w)  {10 20 40}
 set size(hf,switch_ng) {1 2 4}
 set size(mf,rs_l)      12.85
