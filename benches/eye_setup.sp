@@ -1,15 +1,15 @@
 * Eye bench netlist: source, cable, channel and load
 
 * codes chosen per corner (corner_index): tt 0, ss_cold 1, ss_hot 2, ff_cold 3,
-* ss_hot_bcs 4. The crossings outside CI (5 to 10) take the codes of the corner
-* nearest them: ss_cold for both slow cold ones, ff_cold for fast with bcs,
-* ss_hot_bcs for slow hot with bcs, tt for fast with wcs.
+* ss_hot_bcs 4, ff_hot_wcs 5. The crossings outside CI (6 to 11) take the codes
+* of the corner nearest them: ss_cold for both slow cold ones, ff_cold for fast
+* with bcs, ss_hot_bcs for slow hot with bcs, ff_hot_wcs for fast with wcs.
 .param hf_code={corner_index == 0 ? 4 : corner_index == 1 ? 4 : corner_index == 2 ? 5 : corner_index == 3 ? 3
-+ : corner_index == 4 ? 5 : corner_index == 5 ? 4 : corner_index == 6 ? 3 : corner_index == 7 ? 5
-+ : corner_index == 8 ? 4 : 4}
++ : corner_index == 4 ? 5 : corner_index == 5 ? 5 : corner_index == 6 ? 4 : corner_index == 7 ? 3
++ : corner_index == 8 ? 5 : corner_index == 9 ? 4 : 5}
 .param mf_code={corner_index == 0 ? 4 : corner_index == 1 ? 3 : corner_index == 2 ? 3 : corner_index == 3 ? 5
-+ : corner_index == 4 ? 5 : corner_index == 5 ? 3 : corner_index == 6 ? 5 : corner_index == 7 ? 5
-+ : corner_index == 8 ? 3 : 4}
++ : corner_index == 4 ? 5 : corner_index == 5 ? 3 : corner_index == 6 ? 3 : corner_index == 7 ? 5
++ : corner_index == 8 ? 5 : corner_index == 9 ? 3 : 3}
 .param swing={source_vpp}
 
 .include benches/cable.sp

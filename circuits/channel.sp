@@ -16,7 +16,7 @@ xla1 eqp eqn la1p la1n nbias vdd vss la_stage tail_ng=20
 xinj la1p la1n ctrl vref nbias vss offset_inject
 XCp1 la1p vss cparasitic c=10f
 XCn1 la1n vss cparasitic c=10f
-xla2 la1p la1n la2p la2n nbias vdd vss la_stage tail_ng=30 load_l=3.4u
+xla2 la1p la1n la2p la2n nbias vdd vss la_stage tail_ng=30
 XCp2 la2p vss cparasitic c=15f $ longer route to the driver
 XCn2 la2n vss cparasitic c=15f
 

@@ -6,10 +6,11 @@ XRpp vdd prep vss rppd w=4u l=5.5u $ 380 ohm, 0.27 V drop
 XRpn vdd pren vss rppd w=4u l=5.5u
 
 * pre-driver pair
-* A small pair keeps la2's load light. The output pair's gate charge sits on the
-* pre-driver instead, behind a 300 ohm load.
-XMp1 pren inp ptail vss sg13_lv_nmos w=40u l=0.13u ng=8
-XMp2 prep inn ptail vss sg13_lv_nmos w=40u l=0.13u ng=8
+* A small pair keeps la2's load light, and the output pair's gate charge sits
+* behind the pre-driver's 380 ohm instead. l=0.2u has the lower Vt, which keeps
+* the pre-driver tail 0.19 V above ground at ss_cold with la2's output as input.
+XMp1 pren inp ptail vss sg13_lv_nmos w=60u l=0.2u ng=12
+XMp2 prep inn ptail vss sg13_lv_nmos w=60u l=0.2u ng=12
 
 * pre-driver tail, 28 unit fingers
 XMpt ptail nbias vss vss sg13_lv_nmos w=140u l=0.5u ng=28 $ 1.4 mA

@@ -1,9 +1,9 @@
 * Limiting stage
-.subckt la_stage inp inn outp outn nbias vdd vss tail_ng=20 load_l=2.8u
+.subckt la_stage inp inn outp outn nbias vdd vss tail_ng=20
 
 * loads
-XRp vdd outp vss rppd w=2u l={load_l} $ 400 ohm at 2.8 um, 0.33 V drop at tt with the inject share on la1
-XRn vdd outn vss rppd w=2u l={load_l}
+XRp vdd outp vss rppd w=2u l=2.8u $ 400 ohm, 0.33 V drop at tt with the inject share on la1
+XRn vdd outn vss rppd w=2u l=2.8u
 
 * input pair
 * Width follows the tail, so both stages run at one current density and one Vgs.

@@ -3,11 +3,16 @@
 
 * integrator, inverting side
 XRp sensep inm vss rhigh w=1u l=811u $ 1.2 Mohm at tt, sized with the inject gm for the cut-off
-XCp inm ctrl cap_cmim w=106.5u l=106.5u $ 17 pF
+* 17 pF a side in three units, each within the kit's largest MIM device
+XCp1 inm ctrl cap_cmim w=61.5u l=61.5u
+XCp2 inm ctrl cap_cmim w=61.5u l=61.5u
+XCp3 inm ctrl cap_cmim w=61.5u l=61.5u
 
 * matching network, non-inverting side
 XRn sensen inp vss rhigh w=1u l=811u
-XCn inp vss cap_cmim w=106.5u l=106.5u
+XCn1 inp vss cap_cmim w=61.5u l=61.5u
+XCn2 inp vss cap_cmim w=61.5u l=61.5u
+XCn3 inp vss cap_cmim w=61.5u l=61.5u
 
 xamp inp inm ctrl nbias vdd vss opamp
 

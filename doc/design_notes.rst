@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note gives a failure met while the channel was designed, its cause, and the fix. Figures come from
-the bench named in the note, on schematics at the corner given.
+the bench named in the note, at the corner given, on schematics unless the note names the extracted
+core.
 
 Equalizer
 ---------
@@ -29,6 +30,33 @@ Boost lost to the la1 input
 Zero reading that can fail
    The +3 dB reading of a stage zero finds no crossing at low codes. The ctle_ac bench uses it for
    nothing else, so a failed reading voids no other figure.
+
+Best code at the end of its range
+   With Rs = 919 ohm and branches of about 2 Rs, Rs and Rs/2, each code step near code 7 changed the
+   degeneration by a third, and the best mf code was 7 at tt and ff_cold, with 208 ps one code away at
+   ff_cold (runs/code_sweep_2026-12-21.csv). Eye runs with the degeneration as one continuous resistor
+   put the lowest jitter near 200 ohm for hf and 800 to 1350 ohm for mf at the four corners and the
+   ss/bcs crossing, along a diagonal valley in which less hf with more mf gives about the same jitter.
+   ctle_mf now has Rs = 1.7 kohm with branches of a fifth, two fifths and four fifths of its
+   conductance, so its codes run from 1700 to 708 ohm in steps of 9 to 20 %.
+
+Flat hf optimum at ff_cold
+   With ctle_hf at 1 kohm and branches of 1, 2 and 4 mS, its codes ran from 1000 to 125 ohm, and the
+   four lowest sat within 17 % of each other. At ff_cold the hf stage hardly matters there, and on the
+   extracted core the best pair was hf 0 with mf 5 at 83.9 ps, against 84.1 and 84.9 ps at hf 1 and 2.
+   A resistor added across the hf degeneration showed the jitter rising again below about 100 ohm
+   (85.2 ps at 60 ohm). The branches are now 2, 4 and 8 mS, so the codes run from 1000 down to 67 ohm
+   and the ff_cold optimum (hf 3, 112 ohm) lies inside the range.
+
+Wire loads inside the drawn core
+   The estimated wire loads inside ctle_hf, ctle_mf and eq_core were ideal cparasitic elements, which
+   LVS refuses. They were removed once the core was drawn, and the extraction now carries that wiring.
+
+Drain-to-source coupling over the input pairs
+   The first drawing ran metal2 along every source and drain finger of the input pairs, which coupled
+   28 fF from outn to sp in ctle_mf and 21 fF from midp to sn in ctle_hf and cost 0.3 to 0.5 dB of
+   boost against the schematic. The metal2 now reaches only where each strip joins its own net, which
+   halved the coupling (12.7 and 9.5 fF) and gave back 0.11 to 0.15 dB.
 
 Limiting stages and offset loop
 -------------------------------
@@ -67,6 +95,78 @@ Limiting gain short of the plan
 Divider for the op-amp input common mode
    A divider to move the op-amp inputs down was tried and rejected, because rhigh mismatch of 0.27 %
    sigma for a 441 um2 resistor (30 samples) adds about 1 mV sigma of offset.
+
+
+Eye closed with slow transistors and low-value passives
+   At ss, 1.08 V and 105 C with bcs resistors and capacitors, the eye was 82.7 mV high at source_vpp
+   0.2 V. A copy of the eye deck that also saved the inner nodes showed 59 mVpp at the cable output,
+   50 at the equalizer output, 102 at la1, 308 at la2 and 170 at the channel output, so la2 could not
+   switch the 160 um output pair. Low gm and 10 % lower rppd cut every stage's gain at once. The CML
+   driver now has a pre-driver (a 60/0.2 um pair with a 1.4 mA tail and 380 ohm loads) in front of
+   the output pair, so la2 drives a small gate. This crossing is now the corner ss_hot_bcs of the
+   channel's configuration, and the opposite one (ff, wcs passives, 1.08 V, 105 C) is the corner
+   ff_hot_wcs. Power at tt rose from 15.2 to 17.2 mW.
+
+Pre-driver tail out of saturation
+   The first pre-driver had a 40/0.13 um pair, and la2's loads had been raised from 400 to 480 ohm
+   for more gain. la2's output then sat 0.39 V below vdd at ss_cold, and the pre-driver tail kept
+   81 mV against a saturation voltage of 161 mV, carrying 1.04 mA of its 1.4 mA, with 1.04 to 1.46 mA
+   following the data. la2's loads are back at 400 ohm, and the pre-driver pair is 60/0.2 um, whose
+   lower Vt leaves the tail 192 mV and 1.36 mA at ss_cold (operating point with the extracted core).
+
+Offset loop too fast after the pre-driver
+   The pre-driver raised the offset loop's gain, and its cut-off reached 322 kHz at ff_cold
+   (offset_loop, codes 0/0, with the first pre-driver). The filter's resistors went from 710 kohm to
+   1.2 Mohm and its capacitors from 10 to 17 pF, which brought the cut-off to 116 kHz at ff_cold and
+   63 kHz at tt. Each 17 pF is three 61.5 um cap_cmim units, because the kit's DRC allows at most
+   5625 um2 in one MIM device.
+
+Layout of the equalizer core
+----------------------------
+
+Each failure below was met while layout/eq_core.tcl was written, with `signoff run signoff/eq_core.toml`
+(DRC and LVS) on the block.
+
+Gate pads off by half their width
+   Tcl divides integers to an integer, so half of a 1 um pad width came out as 0 and the inverter gate
+   pads broke M1.b and M1.d. The size table is made of reals, and every half is taken with / 2.0.
+
+Gate contacts from the generator
+   With the generator's own gate vias, the 5/0.5 um tail fingers broke M2.b and one-finger devices
+   broke M2.d. Gate vias are now off everywhere, gates are joined on metal1 by conn_gates or by pads
+   of the script's own, and lone gate contacts get a 0.26 x 0.41 um metal1 pad (M1.d).
+
+Zero-length jog at a gate via
+   S0's gate line sits on the pair's axis, so its metal2 jog had no length and left a 0.12 um2 pad
+   (M2.d). The jog is now 0.5 um wide.
+
+PMOS alone in the substrate
+   A lone code-inverter PMOS broke LU.a. One nwell now covers the three inverter PMOS, with an ntap
+   strip tied to vdd.
+
+Resistors without EXTBlock
+   Magic writes rppd without the EXTBlock layer. The DRC deck passed, but LVS found none of the 18
+   rppd. layout/add_extblock.py adds EXTBlock 0.18 um around each resistor body after Magic writes
+   the GDS.
+
+Magic's exit status
+   Magic exits with 0 after an error in its script. make layout deletes the GDS first, then fails when
+   the log holds an error or the GDS is missing.
+
+Device origin
+   gencell places a device by the corner of its bounding box, which moves when one gate contact is
+   left off. Devices are placed by their centre instead.
+
+Switches far from a tie
+   Once the hf branches were resized, seven 10 um switch fingers stood in one column about 82 um tall,
+   and the middle ones were more than 20 um from a substrate tie (LU.b). A ptap column now runs on
+   each side of every switch column.
+
+Long mf branches
+   The 15.5 um mf branch halves stretched the array and left empty area. Halves longer than 10 um are
+   folded into two series segments, and the mf capacitor halves sit above their array. The block went
+   from 180.5 x 124.8 um to 141.6 x 124.8 um. The folded halves extract about 70 ohm (1.7 %) higher,
+   because each segment has its own end contacts.
 
 Driver and bias
 ---------------
@@ -166,3 +266,10 @@ Eye transient stopped by the cable's lossless line
 
    The eye decks write the wave's times with 17 digits, because the tiny steps leave points that
    11 digits print as one time, which eye.py refuses.
+
+Capacitor fault after the core was drawn
+   The planted ctle_mf capacitor fault patched only the schematic, which the channel no longer
+   simulates once the core is extracted, and the reworked codes moved the lines it patched. The patch
+   now sizes the capacitor at a tenth in both the schematic and the layout's size table, as a sizing
+   slip would reach both views, and make layout redraws the core for it. LVS still matches, and
+   ctle_boost fails at every corner (12.0 to 14.7 dB on the extracted core).

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation
-against the specification. A second review of the plan followed later, also by reading. Each finding
-below is a failing case worked through the plan, with its severity, the fix taken, and the bench or run
-that now covers it. No limit of the specification was eased.
+against the specification. A second review of the plan followed later, also by reading. The first
+landing was then reviewed by reading its netlists, benches and measurement code and by short runs of
+its benches, and the plan as changed for it was reviewed once more by a reviewer who had no part in the
+change, with short runs of its own. Each finding below is a failing case, with its severity, the fix
+taken, and the bench or run that now covers it. No limit of the specification was eased.
 
 First review
 ------------
@@ -117,3 +119,102 @@ Second review
        changes only the latency.
      - Rows cable_loss, cable_loss_10mhz, cable_loss_100mhz, cable_loss_320mhz, cable_loss_640mhz,
        cable_dispersion and cable_impedance (bench cable).
+
+Review of the first landing
+---------------------------
+
+Findings 14 to 20 come from the review of the first landing, and 21 to 25 from the review of the
+changed plan (a pre-driver in the CML driver, a slower offset filter and new equalizer codes). Figures
+after a fix name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - At ss, 1.08 V, 105 C with bcs passives, the eye is 82.7 mV high at source_vpp 0.2 V. Every
+       stage's gain is gm times an rppd load, so low gm and low rppd cut them all, and la2 cannot
+       switch the output pair.
+     - high
+     - A pre-driver (60/0.2 um pair, 1.4 mA, 380 ohm loads) now sits in front of the output pair,
+       and the crossing is a corner of the channel's configuration, ss_hot_bcs.
+     - Every row of signoff/channel.toml at corner ss_hot_bcs. The crossings run
+       (runs/crossings_2026-12-22.csv).
+   * - 15
+     - The best code is at the end of its range: mf 7 at tt and ff_cold, with 208.3 ps one mf code
+       away at ff_cold, because each step near code 7 changed the degeneration by a third.
+     - medium
+     - New branch values. ctle_hf runs from 1000 to 67 ohm and ctle_mf from 1700 to 708 ohm (steps
+       of 9 to 20 % near the best codes). The codes were chosen again on the extracted core.
+     - runs/code_neighbourhood_2026-12-22.csv, every pair one code from the best at every corner.
+       The eye rows.
+   * - 16
+     - A 600-bit PRBS15 piece aborts at ss_cold with "Timestep too small" and stalls at tt. The
+       cable's lossless line set breakpoints from solver noise, and they multiplied every line delay.
+     - medium
+     - The line carries rel=2, so it sets no breakpoints.
+     - runs/eye_robustness_2026-12-22.csv. Every eye row.
+   * - 17
+     - The eye height is read at the best of 64 phases, not at the slicing phase. A 177 mVpp eye
+       through a 250 ps pole reads 161.1 mV at the best phase and 139.1 mV at the slicing phase.
+     - medium
+     - eye_height_mv is read at the slicing phase, and the best phase is printed as
+       eye_height_best_mv.
+     - tests/test_eye.py (the pole case, in both orders).
+   * - 18
+     - A record that stops early is measured: cut at 215 ns, the ss_hot wave still gives figures at a
+       pattern lag of 16 against 42.
+     - low
+     - eye.py takes the stop time and the allowed lag (40 to 44 bits) and fails outside them.
+     - tests/test_eye.py (truncated record, lag on each side).
+   * - 19
+     - The bench cable is six bridged-T sections a side around one lossless line, not the RLGC ladder
+       that the specification names.
+     - low
+     - Not fixed yet. The ladder, its rows and its comparison with the bridged-T on the eye are the
+       next step of the plan.
+     - signoff/pending (cable_ladder).
+   * - 20
+     - At an input common mode of 0.75 V at ss_cold, the ctle_hf tails keep 153 mV (278 mV at
+       0.9 V).
+     - low
+     - None. The transmitter sets 0.9 V, and the input common mode is not a row of the specification.
+     - None. The ctle_ac operating point with the extracted core at ss_cold gives the figures.
+   * - 21
+     - The eye benches still used codes chosen on the old degeneration values, which on the new ones
+       meant mf at the end of its range. jitter_opamp_offset gave 205.5 ps at tt with +2 mV.
+     - high
+     - Codes chosen again on the extracted core at every corner.
+     - runs/code_neighbourhood_2026-12-22.csv. Rows jitter_pp and jitter_opamp_offset.
+   * - 22
+     - At ff MOS, wcs passives, 1.08 V, 105 C (the opposite crossing) the eye gave 232.0 ps at the
+       ff_cold codes of the old values.
+     - medium
+     - The crossing is a corner of the channel's configuration, ff_hot_wcs, with codes of its own.
+     - Every row of signoff/channel.toml at corner ff_hot_wcs. The crossings run.
+   * - 23
+     - The pre-driver tail was out of saturation at the slow corners: 81 mV against 161 mV and
+       1.04 mA of its 1.4 mA at ss_cold, with la2 at 480 ohm and a 40/0.13 um pair.
+     - medium
+     - la2's loads are back at 400 ohm and the pre-driver pair is 60/0.2 um, with a lower Vt. The
+       tail keeps 192 mV and 1.36 mA at ss_cold.
+     - Operating point of the pre-driver with the extracted core at ss_cold (doc/design_notes.rst).
+       The eye rows at every corner.
+   * - 24
+     - Each 17 pF filter capacitor was one 106.5 um cap_cmim, over the kit's 5625 um2 for one MIM
+       device (MIM.g).
+     - medium
+     - Three 61.5 um units a side.
+     - The schematic. DRC once the filter is drawn.
+   * - 25
+     - The op-amp's bandwidth is 4.78 MHz at ff MOS, wcs passives, 1.08 V, 105 C, against the plan's
+       5 MHz.
+     - low
+     - None. The 5 MHz is a target of the plan, not a row, and the op-amp's phase margin and the
+       loop's rows hold there.
+     - Row opamp_pm at corner ff_hot_wcs. The crossings run.
