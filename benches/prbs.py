@@ -14,30 +14,26 @@ PRBS15_PERIOD = 32767
 PRBS15_PIECE = ((32466, 32767), (0, 299))
 
 
-def prbs7(count, seed=0x7F):
-    # x^7 + x^6 + 1, all-ones start
-    state = seed & 0x7F
+def lfsr(order, count, seed):
+    # x^order + x^(order-1) + 1, as PRBS7 and PRBS15 both are
+    mask = (1 << order) - 1
+    state = seed & mask
     if state == 0:
-        raise ValueError("PRBS7 seed must be non-zero")
+        raise ValueError(f"PRBS{order} seed must be non-zero")
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
         bits.append(new)
-        state = ((state << 1) | new) & 0x7F
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    return lfsr(7, count, seed)
 
 
 def prbs15(count, seed=0x7FFF):
-    # x^15 + x^14 + 1, all-ones start
-    state = seed & 0x7FFF
-    if state == 0:
-        raise ValueError("PRBS15 seed must be non-zero")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        bits.append(new)
-        state = ((state << 1) | new) & 0x7FFF
-    return bits
+    return lfsr(15, count, seed)
 
 
 def prbs15_piece():

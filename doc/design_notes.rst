@@ -43,7 +43,8 @@ Best code at the end of its range
 Flat hf optimum at ff_cold
    With ctle_hf at 1 kohm and branches of 1, 2 and 4 mS, its codes ran from 1000 to 125 ohm, and the
    four lowest sat within 17 % of each other. At ff_cold the hf stage hardly matters there, and on the
-   extracted core the best pair was hf 0 with mf 5 at 83.9 ps, against 84.1 and 84.9 ps at hf 1 and 2.
+   extracted core the best pair was hf 0 with mf 5 at 83.9 ps, against 84.1 and 84.9 ps at hf 1 and 2
+   (copies of the eye deck with the extracted core, run by hand).
    A resistor added across the hf degeneration showed the jitter rising again below about 100 ohm
    (85.2 ps at 60 ohm). The branches are now 2, 4 and 8 mS, so the codes run from 1000 down to 67 ohm
    and the ff_cold optimum (hf 3, 112 ohm) lies inside the range.
@@ -273,3 +274,14 @@ Capacitor fault after the core was drawn
    now sizes the capacitor at a tenth in both the schematic and the layout's size table, as a sizing
    slip would reach both views, and make layout redraws the core for it. LVS still matches, and
    ctle_boost fails at every corner (12.0 to 14.7 dB on the extracted core).
+
+Eye transient stopped at a source corner on a code pin
+   Once the pre-driver and the extracted core were in, the PRBS15 piece stopped again at ss_cold and
+   at tt, both at 259.34 ns, the start of a falling edge, with "Timestep too small" and trouble at
+   vmf2#branch (make prbs15). Moving every source corner by 0.1 ps or integrating with trap stopped it
+   at the same edge. The code pins were ideal sources straight onto the code inverters' gates, so the
+   only current in their branches was gate charge, about 1e-11 A, and after the breakpoint Newton could
+   not bring that current within its tolerance at any step. With each pin driven through 1 kohm, as a
+   logic output would drive it, the piece finishes at both corners, and the PRBS7 eye at tt gives the
+   same 87.62 ps and 330.4 mV as before. benches/code_pins.sp holds the resistors. Every run is in
+   runs/eye_robustness_2026-12-22.csv.

@@ -4,8 +4,9 @@ acablereceiver is one uplink channel of a gigabit cable receiver on IHP SG13G2. 
 NRZ data that arrives through 6 m of AWG34 twinax with 25 dB of loss at 1 GHz, and drives the
 serializer's CML receiver (100 ohm differential, 200 fF per side). A two-stage CTLE with switched
 source degeneration equalizes the cable, two resistively loaded limiting stages restore the swing, an
-active RC offset loop cancels the DC offset, and a CML driver with 50 ohm back-termination drives the
-output. The channel follows the uplink channel of the GBCR2 paper (Characterization and quality control
+active RC offset loop cancels the DC offset, and a CML driver with a pre-driver and 50 ohm
+back-termination drives the output. The equalizer core is drawn in Magic and every row runs with its
+extracted netlist. The channel follows the uplink channel of the GBCR2 paper (Characterization and quality control
 test of a gigabit cable receiver ASIC (GBCR2) for the ATLAS Inner Tracker Detector upgrade, section 2),
 without peaking inductors or a retiming phase shifter, and with 1.2 V sg13_lv MOS only.
 
@@ -14,7 +15,7 @@ without peaking inductors or a retiming phase shifter, and with 1.2 V sg13_lv MO
  -------->| term |-->| ctle_hf |-->| ctle_mf |-->| la1 |-->| la2 |-->| cml_driver|---+--> 200 fF/side
           +------+   +---------+   +---------+   +-----+   +-----+   +-----------+   |
                       hf<2:0>       mf<2:0>        ^ offset_inject                    |
-                     (eq_core)                     |                                  |
+                     (eq_core, drawn)              |                                  |
                                                    +---- offset_filter (RC + opamp) <-+
  ibias --> bias --> nbias to every tail
 ```
@@ -61,17 +62,33 @@ The bench cable is held to the full-length line at 10 MHz to 1 GHz by rows of th
 
 ## Equalizer codes
 
-The eye benches run at the codes below, chosen from a sweep of both codes from 5 to 7 at each corner at
-source_vpp 0.2 V, with the chosen codes checked at 0.4 V (runs/code_sweep_2026-12-21.csv, each line
-one `signoff sim signoff/channel.toml eye --corner C --at source_vpp=V --at hf_code=H --at mf_code=M`).
-Code 7/7 over-equalizes the cable at every corner.
+Each stage's degeneration is Rs in parallel with three binary branches, each switched on when its code
+bit is 0, so a higher code raises the resistance and the boost. The codes give the resistances below
+at tt (each branch includes its switch).
 
-| Corner | hf | mf |
-|---|---|---|
-| tt | 5 | 7 |
-| ss_cold | 5 | 6 |
-| ss_hot | 5 | 6 |
-| ff_cold | 5 | 7 |
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| hf (ohm) | 67 | 77 | 91 | 111 | 143 | 200 | 333 | 1000 |
+| mf (ohm) | 708 | 773 | 850 | 944 | 1063 | 1214 | 1417 | 1700 |
+
+The eye benches run at the codes below. Each pair was found by a local search on the extracted core at
+source_vpp 0.2 V and is the lowest jitter of its 3 x 3 neighbourhood, and every pair one code away in hf
+or in mf stays below 155 ps (runs/code_neighbourhood_2026-12-22.csv, each line one
+`signoff sim signoff/channel.toml eye --corner C --at source_vpp=0.2 --at hf_code=H --at mf_code=M` on
+commit 7d4af38). The full 8 x 8 map at each corner is not made yet. Code 7/7 over-equalizes the cable at
+every corner.
+
+| Corner | Process, vdd, temperature, passives | hf | mf |
+|---|---|---|---|
+| tt | tt, 1.20 V, 27 C, typ | 4 | 4 |
+| ss_cold | ss, 1.08 V, -40 C, wcs | 4 | 3 |
+| ss_hot | ss, 1.08 V, 105 C, wcs | 5 | 3 |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 3 | 5 |
+| ss_hot_bcs | ss, 1.08 V, 105 C, bcs | 5 | 5 |
+| ff_hot_wcs | ff, 1.08 V, 105 C, wcs | 5 | 3 |
+
+ss_hot_bcs and ff_hot_wcs are the two crossings of transistors against passives, kept as corners of the
+project's own so that every row holds there.
 
 ## Blocks
 
@@ -80,15 +97,30 @@ Each block is one hand-written SPICE subcircuit under circuits/, and channel.sp 
 | Block | Circuit | Tail current |
 |---|---|---|
 | term | Two 50 ohm rppd legs, centre tap decoupled by a cap_cmim | |
-| ctle_hf | NMOS pair, rppd loads, rppd and cap_cmim degeneration with three switched rppd branches, code-7 zero near 150 MHz | 2 x 0.6 mA |
-| ctle_mf | The same stage with a larger cap_cmim, code-7 zero near 90 MHz | 2 x 0.6 mA |
-| eq_core | ctle_hf followed by ctle_mf | |
+| ctle_hf | NMOS pair, rppd loads, 1 kohm rppd and 1.36 pF cap_cmim degeneration with three switched rppd branches of 2, 4 and 8 mS, code-7 zero near 130 MHz | 2 x 0.6 mA |
+| ctle_mf | The same stage with 1.7 kohm and 2.4 pF, branches of 1/5, 2/5 and 4/5 of 1/Rs, code-7 zero near 50 MHz | 2 x 0.6 mA |
+| eq_core | ctle_hf followed by ctle_mf, drawn by layout/eq_core.tcl | |
 | la_stage | Resistively loaded NMOS pair, 400 ohm rppd loads, used as la1 and la2 | 1.0 and 1.5 mA |
 | offset_inject | NMOS pair on la1's outputs, steered by the op-amp | 0.5 mA |
 | opamp | Two-stage Miller op-amp, NMOS input, follower-driven PMOS mirror | 0.1 mA |
-| offset_filter | Balanced RC integrator of 710 kohm rhigh and 10 pF cap_cmim around the op-amp | |
-| cml_driver | NMOS pair, 50 ohm rppd loads, local tail gate filter | 6 mA nominal |
+| offset_filter | Balanced RC integrator of 1.2 Mohm rhigh and 17 pF cap_cmim (three units) around the op-amp | |
+| cml_driver | Pre-driver (60/0.2 um pair, 380 ohm loads) and output pair (50 ohm rppd loads, local tail gate filter) | 1.4 mA and 6 mA nominal |
 | bias | Reference diode whose drain is held at the tails' Vds, and an rhigh divider for the inject reference at 0.75 vdd | 0.12 mA |
+
+Each stage's degeneration capacitor is split into two equal halves with opposite plates, so that its
+bottom-plate parasitic lands equally on both sides.
+
+## Layout
+
+layout/eq_core.tcl draws the equalizer core with the kit's device generators in Magic, and `make layout`
+writes build/layout/eq_core.gds, whose rppd bodies get the EXTBlock layer that Magic leaves off
+(layout/add_extblock.py). Each input pair is placed dummy-A-B-B-A-dummy, the tails sit in a matched row
+below their pair, the loads are interdigitated, and each degeneration array with its switches is
+mirrored about the pair's axis. A ptap ring surrounds the core. signoff/eq_core.toml signs the core off
+alone: DRC, LVS, and ctle_boost on the extracted netlist at four corners. The block measures
+141.6 x 124.8 um.
+
+![eq_core layout](doc/eq_core_layout.png)
 
 ## Using it
 
@@ -97,14 +129,17 @@ You need these tools of the machine, which no package registry serves:
 - `signoff`, the project's sign-off command. It runs every bench at every corner and judges each figure
   against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
   that failed is listed in signoff/pending.
-- ngspice 45 and the IHP SG13G2 kit under PDK_ROOT.
-- Python 3 with numpy and pytest, which .ci/run installs.
+- ngspice 45, Magic and the IHP SG13G2 kit under PDK_ROOT.
+- Python 3 with numpy, pytest and the klayout module, which .ci/run installs.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the equalizer core into build/layout/eq_core.gds |
+| `make layout-png` | Redraws doc/eq_core_layout.png from the GDS |
 | `make eye` | Runs the eye bench at tt at both source swings and prints its figures |
+| `make crossings` | Runs each block's shortest bench at six crossings of the specification's ranges and writes runs/crossings_DATE.csv, failures too (about 5 min on 8 cores) |
 | `make prbs15` | Runs the eye bench on a 600-bit piece of PRBS15 at ss_cold and tt, a robustness run that no row judges |
-| `make test` | Runs the tests of the eye measurement, the patterns and the loop-opening generator, then `signoff run` on every configuration, timed, then prints signoff/pending |
+| `make test` | Runs the tests of the eye measurement, the patterns and the loop-opening generator, draws the layout, then `signoff run` on every configuration, timed, then prints signoff/pending |
 | `bash .ci/run` | Installs what the checks use and runs `make test` |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | Runs one bench at one corner |
 
@@ -115,11 +150,12 @@ where the serializer samples, and the best phase across the unit interval is pri
 eye_height_best_mv. eye.py fails a run whose record stops before the transient's stop time or whose
 pattern lag leaves the range given to it (`--stop`, `--lag` in the benches' post commands).
 benches/cable.sp is generated by benches/cable_fit.py, and benches/prbs7.inc and
-benches/prbs15_piece.inc by benches/prbs.py.
+benches/prbs15_piece.inc by benches/prbs.py. The code pins are driven through 1 kohm, as a logic
+output would drive them (benches/code_pins.sp).
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet: the model and its agreement row, the eq_core
-layout with its own configuration and fault, the second circuit fault, the jitter map, the crossings run
-and the datasheet. doc/design_review.rst holds the review of the plan and doc/design_notes.rst the
-failures met in the design.
+signoff/pending lists what is not met or not built yet: the model and its agreement row, the second
+circuit fault, the jitter map, the bench cable as an RLGC ladder, and the datasheet.
+doc/design_review.rst holds the reviews of the plan and of the first landing, and doc/design_notes.rst
+the failures met in the design.
