@@ -209,10 +209,10 @@ Cable common mode pulled down
    receiver's input common mode stays at 0.900 V.
 
 Fit weighting and phase unwrap
-   Weighting the fit by 1/|target| left 1.4 dB errors, and unwrapping the target phase on the coarse
-   fit grid produced a wrong target. The fit is weighted by 1/(Z0 + Za) with the phase at a quarter
-   weight, and the phase is unwrapped on a 1 MHz grid. The worst loss error from 10 MHz to 2 GHz is
-   0.14 dB.
+   Weighting the fit by the inverse magnitude of the target left 1.4 dB errors, and unwrapping the
+   target phase on the coarse fit grid produced a wrong target. The fit is weighted by 1/(Z0 + Za)
+   with the phase at a quarter weight, and the phase is unwrapped on a 1 MHz grid. The worst loss
+   error from 10 MHz to 2 GHz is 0.14 dB.
 
 Benches
 -------

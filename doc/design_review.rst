@@ -142,7 +142,8 @@ after a fix name the run that gave them.
        switch the output pair.
      - high
      - A pre-driver (60/0.2 um pair, 1.4 mA, 380 ohm loads) now sits in front of the output pair,
-       and the crossing is a corner of the channel's configuration, ss_hot_bcs.
+       and the crossing is a corner of the channel's configuration, ss_hot_bcs. The eye there is
+       179.7 mV high with 82.6 ps of jitter at worst (CI run of bfe3376).
      - Every row of signoff/channel.toml at corner ss_hot_bcs. The crossings run
        (runs/crossings_2026-12-22.csv).
    * - 15
@@ -189,7 +190,8 @@ after a fix name the run that gave them.
      - The eye benches still used codes chosen on the old degeneration values, which on the new ones
        meant mf at the end of its range. jitter_opamp_offset gave 205.5 ps at tt with +2 mV.
      - high
-     - Codes chosen again on the extracted core at every corner.
+     - Codes chosen again on the extracted core at every corner. jitter_opamp_offset is now
+       102.0 ps at worst (CI run of bfe3376).
      - runs/code_neighbourhood_2026-12-22.csv. Rows jitter_pp and jitter_opamp_offset.
    * - 22
      - At ff MOS, wcs passives, 1.08 V, 105 C (the opposite crossing) the eye gave 232.0 ps at the

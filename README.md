@@ -22,32 +22,51 @@ without peaking inductors or a retiming phase shifter, and with 1.2 V sg13_lv MO
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads);
-nothing is extracted yet. They come from the `signoff run signoff/channel.toml` that .ci/run made on a
-clean clone of commit 216cf9e on 2026-12-21. Where a row runs at both source swings
-(source_vpp 0.2 V and 0.4 V) or several codes, the worse figure is shown.
+Every row runs with the equalizer core extracted from its layout (capacitance only) and the other
+blocks as schematics with junction areas and estimated wire loads. The figures come from the
+`signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit bfe3376 on
+2026-12-22. Where a row runs at both source swings (source_vpp 0.2 V and 0.4 V) or several codes, the
+worse figure is shown.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| Bit errors over 254 PRBS7 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| Peak-to-peak jitter, PRBS7 after the cable | at most 200 ps | 117.5 | 143.1 | 121.0 | 116.6 | schematic |
-| Inner eye height, differential | at least 150 mV | 219.3 | 306.1 | 189.0 | 224.8 | schematic |
-| Random jitter, RMS (estimate from .noise) | none | 4.8 | 4.0 | 5.0 | 4.8 | schematic |
-| CTLE boost at 640 MHz, codes 7/7 | at least 16 dB | 19.40 | 20.62 | 19.56 | 18.55 | schematic |
-| Output offset, mean and 3 sigma, codes 0/0 | within 20 mV | -1.71 to 1.55 | | | | schematic, 30 samples |
-| Offset-loop phase margin | at least 60 deg | 89.5 | 89.5 | 89.8 | 89.4 | schematic |
-| Offset-loop low cut-off | at most 200 kHz | 66.9 | 72.5 | 41.7 | 114.3 | schematic |
-| Op-amp phase margin in its filter | at least 60 deg | 84.6 | 93.7 | 83.3 | 85.7 | schematic |
-| Power | at most 20 mW | 15.23 | | | | schematic |
-| Jitter with a 2 mV op-amp offset, filter settled with data | at most 200 ps | 129.7 | | | | schematic |
-| Model jitter against transistors | within 20 ps | pending | | | | model not written |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| Bit errors over 254 PRBS7 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Peak-to-peak jitter, PRBS7 after the cable (ps) | at most 200 | 87.6 | 97.0 | 90.8 | 88.2 | 82.6 | 94.9 |
+| Inner eye height at the slicing phase (mV) | at least 150 | 330.4 | 343.9 | 311.0 | 341.5 | 179.7 | 350.1 |
+| Random jitter, RMS, estimate from .noise (ps) | none | 5.2 | 5.5 | 5.5 | 4.8 | 6.1 | 5.4 |
+| CTLE boost at 640 MHz, codes 7/7 (dB) | at least 16 | 23.59 | 24.40 | 23.25 | 23.00 | 21.66 | 23.77 |
+| Offset-loop phase margin (deg) | at least 60 | 89.5 | 89.4 | 89.7 | 89.3 | 89.8 | 89.6 |
+| Offset-loop low cut-off (kHz) | at most 200 | 63.1 | 81.0 | 36.2 | 115.5 | 41.7 | 42.8 |
+| Op-amp phase margin in its filter (deg) | at least 60 | 83.9 | 93.3 | 82.6 | 84.8 | 74.9 | 85.5 |
+
+| Row at tt | Limit | Figure |
+|---|---|---|
+| Output offset, mean and 3 sigma of 30 samples, codes 0/0 | within 20 mV | -2.69 to 2.76 mV |
+| Power | at most 20 mW | 17.43 mW |
+| Jitter with a 2 mV op-amp offset, filter settled with data | at most 200 ps | 102.0 ps |
+| Jitter over 10 mismatch samples, filter settled with data | at most 200 ps | 87.2 to 102.3 ps |
+| Eye height over the same 10 samples | at least 150 mV | 320.9 to 347.3 mV |
+| Model jitter against transistors | within 20 ps | pending, the model is not written |
+
+signoff/eq_core.toml signs the drawn core off alone (SIGNOFF PASS in the same CI run): DRC finds
+nothing, LVS matches, the extracted wiring holds 548 fF, and the boost at codes 7/7 is 23.00 to
+24.40 dB over tt, ss_cold, ss_hot and ff_cold. The same CI run took 605 s, of which the channel's
+configuration took 588 s and the core's 10 s.
 
 The jitter rows are deterministic jitter over every crossing of the compared record. The random
 jitter is an estimate, the RMS output noise from .noise at the no-signal point divided by the mean
-crossing slope, because ngspice's devices are silent in transient.
+crossing slope, because ngspice's devices are silent in transient. The eye height is read at the
+slicing phase, midway between the mean crossings.
 
 The bench cable is held to the full-length line at 10 MHz to 1 GHz by rows of the project's own, with
 25.02 dB of loss at 1 GHz (limit 24.5 to 25.5 dB).
+
+Each block's shortest bench also ran once at six crossings of the specification's ranges (`make
+crossings`, runs/crossings_2026-12-22.csv): every row holds there, with at worst 153.0 ps of jitter
+(ss, bcs passives, 1.08 V, -40 C) and 179.7 mV of eye height (ss, bcs passives, 1.08 V, 105 C). A
+600-bit piece of PRBS15 holding its runs of 15 ones and 14 zeros gives 212.9 ps of jitter at tt and
+246.6 ps at ss_cold (`make prbs15`, runs/eye_robustness_2026-12-22.csv). No row judges that piece,
+because the specification's jitter row is over PRBS7.
 
 ## Ports
 
@@ -118,7 +137,7 @@ writes build/layout/eq_core.gds, whose rppd bodies get the EXTBlock layer that M
 below their pair, the loads are interdigitated, and each degeneration array with its switches is
 mirrored about the pair's axis. A ptap ring surrounds the core. signoff/eq_core.toml signs the core off
 alone: DRC, LVS, and ctle_boost on the extracted netlist at four corners. The block measures
-141.6 x 124.8 um.
+139.4 x 124.8 um (17,423 um2).
 
 ![eq_core layout](doc/eq_core_layout.png)
 
