@@ -163,6 +163,14 @@ def reference_heights(end, sample, crossing_times, compare=254):
     return height(UI / 2), max(height(step / eye.PHASE_STEPS * UI) for step in range(eye.PHASE_STEPS))
 
 
+def check_heights(label, result, at_slice, at_best):
+    print(f"{label}: slicing {result['eye_height_mv']:.2f} mV against {at_slice * 1e3:.2f}, "
+          f"best {result['eye_height_best_mv']:.2f} mV against {at_best * 1e3:.2f}")
+    assert result["bit_errors"] == 0
+    assert result["eye_height_mv"] == pytest.approx(at_slice * 1e3, abs=1.0)
+    assert result["eye_height_best_mv"] == pytest.approx(at_best * 1e3, abs=1.0)
+
+
 def test_height_at_slicing_phase_through_pole():
     # 177 mVpp through a 250 ps pole: the eye peaks late in the bit, well after the slicing phase
     time, volts, wave, crossing_times = through_pole(0.0885, 250e-12)
@@ -172,12 +180,7 @@ def test_height_at_slicing_phase_through_pole():
         return values, np.array(BITS)[k] == 1
     at_slice, at_best = reference_heights(time[-1], sample, crossing_times)
     assert at_best - at_slice > 15e-3
-    result = run(time, volts)
-    print(f"pole: slicing {result['eye_height_mv']:.2f} mV against {at_slice * 1e3:.2f}, "
-          f"best {result['eye_height_best_mv']:.2f} mV against {at_best * 1e3:.2f}")
-    assert result["bit_errors"] == 0
-    assert result["eye_height_mv"] == pytest.approx(at_slice * 1e3, abs=1.0)
-    assert result["eye_height_best_mv"] == pytest.approx(at_best * 1e3, abs=1.0)
+    check_heights("pole", run(time, volts), at_slice, at_best)
 
 
 def test_height_at_slicing_phase_through_reversed_pole():
@@ -193,11 +196,7 @@ def test_height_at_slicing_phase_through_reversed_pole():
     at_slice, at_best = reference_heights(reversed_time[-1], sample, end - crossing_times)
     assert at_best - at_slice > 15e-3
     result = eye.measure(reversed_time, sample(reversed_time)[0], 0.0, bits=BITS[::-1])
-    print(f"reversed pole: slicing {result['eye_height_mv']:.2f} mV against {at_slice * 1e3:.2f}, "
-          f"best {result['eye_height_best_mv']:.2f} mV against {at_best * 1e3:.2f}")
-    assert result["bit_errors"] == 0
-    assert result["eye_height_mv"] == pytest.approx(at_slice * 1e3, abs=1.0)
-    assert result["eye_height_best_mv"] == pytest.approx(at_best * 1e3, abs=1.0)
+    check_heights("reversed pole", result, at_slice, at_best)
 
 
 def test_clean_eye_best_equals_slicing_height():
