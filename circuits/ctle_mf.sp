@@ -22,8 +22,8 @@ XCsa sp sn cap_cmim w=28.27u l=28.27u
 XCsb sn sp cap_cmim w=28.27u l=28.27u
 
 * Each branch adds one code step of a fifth of Rs's conductance, so the codes
-* give 1700, 1417, 1214, 1063, 944, 850, 773 and 708 ohm, about a tenth apart
-* where the eye's best mf codes sit. Each branch resistor is split around its
+* give 1700, 1417, 1214, 1063, 944, 850, 773 and 708 ohm, 11 to 17 % apart
+* around the chosen mf codes (3 to 5). Each branch resistor is split around its
 * switch, as in ctle_hf.
 XRa0 sp a0 vss rppd w=1u l=15.5u $ branch 0, 8.5 kohm with the switch
 XS0 a0 g0 b0 vss sg13_lv_nmos w=4u l=0.13u
