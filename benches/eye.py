@@ -154,38 +154,43 @@ def measure(time, volts, noise_rms, bits=None, compare=COMPARE_BITS, stop=None, 
         samples = np.interp(base + (step / PHASE_STEPS) * UI + index * UI, time, volts)
         best = max(best, samples[expected].min() - samples[~expected].max())
 
-    # divide the output noise by the mean crossing slope
-    slope = np.abs(np.interp(found + SLOPE_SPAN, time, volts) - np.interp(found - SLOPE_SPAN, time, volts)) / (2 * SLOPE_SPAN)
-    rj = noise_rms / np.mean(slope)
-
-    return {
+    figures = {
         "bit_errors": bit_errors,
         "jitter_pp_ps": jitter_pp * 1e12,
         "eye_height_mv": height * 1e3,
         "eye_height_best_mv": best * 1e3,
-        "rj_rms_ps": rj * 1e12,
-        "compared_bits": compare,
-        "crossings": len(found),
-        "pattern_lag_bits": best_lag,
     }
+
+    # divide the output noise by the mean crossing slope
+    if noise_rms is not None:
+        slope = np.abs(np.interp(found + SLOPE_SPAN, time, volts) - np.interp(found - SLOPE_SPAN, time, volts)) / (2 * SLOPE_SPAN)
+        figures["rj_rms_ps"] = noise_rms / np.mean(slope) * 1e12
+
+    figures.update(compared_bits=compare, crossings=len(found), pattern_lag_bits=best_lag)
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--wave", default="eye_wave.txt")
-    parser.add_argument("--noise", default="eye_noise.txt")
+    parser.add_argument("--noise", default="eye_noise.txt", help="noise file, or none to leave the random jitter out")
     parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS), default="prbs7", help="transmitted pattern")
-    parser.add_argument("--compare", type=int, default=COMPARE_BITS, help="bits compared at the end of the record")
+    parser.add_argument("--compare", type=int, help=f"bits compared at the end of the record (default {COMPARE_BITS}, "
+                        f"a whole period of {prbs.PRBS15_PERIOD} for prbs15)")
     parser.add_argument("--stop", type=parse_time, help="transient stop time that the record must reach, e.g. 235.2n")
     parser.add_argument("--lag", type=parse_lag, help="allowed pattern lag in bits, FIRST:LAST")
     args = parser.parse_args(argv)
+    if args.compare is None:
+        args.compare = prbs.PRBS15_PERIOD if args.pattern == "prbs15" else COMPARE_BITS
     if args.compare < 2:
         parser.error(f"--compare needs at least 2 bits, got {args.compare}")
     try:
         time, volts = read_wave(os.path.join(args.dir, args.wave))
-        noise = read_noise(os.path.join(args.dir, args.noise))
+        noise = None if args.noise == "none" else read_noise(os.path.join(args.dir, args.noise))
         print(f"eye: {len(time)} points, {(time[-1] - time[0]) * 1e9:.1f} ns")
+        if noise is None:
+            print("eye: no noise file, so the random jitter is left out")
         if args.stop is not None:
             print(f"eye: record must reach {args.stop * 1e9:.3f} ns")
         if args.lag is not None:

@@ -41,8 +41,14 @@ def prbs15_piece():
     return [bit for first, stop in PRBS15_PIECE for bit in period[first:stop]]
 
 
+def prbs15_record():
+    # Play the period twice, so that the offset loop has settled to the pattern by the compared period.
+    return prbs15(2 * PRBS15_PERIOD)
+
+
 PATTERNS = {
     "prbs7": ("PRBS7 source pattern", prbs7),
+    "prbs15": ("PRBS15 source pattern, the whole period played twice", lambda count: prbs15_record()),
     "prbs15-piece": ("PRBS15 piece source pattern, period bits 32466-32766 then 0-298", lambda count: prbs15_piece()),
 }
 
