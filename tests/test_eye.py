@@ -308,6 +308,44 @@ def test_command_checks_stop_and_lag(tmp_path):
     assert "eye_height_best_mv = " in result.stdout
 
 
+def test_command_without_noise_file_leaves_random_jitter_out(tmp_path):
+    time, volts = synthesize()
+    (tmp_path / "eye_wave.txt").write_text(wave_text(time, volts))
+    result = command(tmp_path, "--noise", "none")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert "rj_rms_ps" not in figures
+    assert int(figures["bit_errors"]) == 0
+    assert float(figures["eye_height_mv"]) == pytest.approx(300.0, abs=3.0)
+
+
+def corner_wave(bits, amplitude=0.15, delay=DELAY):
+    """NRZ wave with linear edges given by its corners alone, which the measurement interpolates exactly."""
+    points = np.array(prbs.pwl_points(bits, edge_ps=EDGE * 1e12))
+    time = np.concatenate(([0.0], points[:, 0] * 1e-12 + delay, [(prbs.IDLE_UI + len(bits)) * UI + delay]))
+    volts = amplitude * np.concatenate(([0.0], points[:, 1], [points[-1, 1]]))
+    return time, volts
+
+
+@pytest.mark.parametrize("flipped, errors", [(None, 0), (50000, 1)])
+def test_prbs15_compares_whole_period(tmp_path, flipped, errors):
+    bits = prbs.pattern_bits("prbs15")
+    if flipped is not None:
+        bits = list(bits)
+        bits[flipped] = 1 - bits[flipped]
+    time, volts = corner_wave(bits)
+    (tmp_path / "eye_wave.txt").write_text("".join(f"{t:.12e} {v:.6e}\n" for t, v in zip(time, volts)))
+    result = command(tmp_path, "--pattern", "prbs15", "--noise", "none")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert int(figures["compared_bits"]) == prbs.PRBS15_PERIOD
+    assert int(figures["bit_errors"]) == errors
+    assert float(figures["jitter_pp_ps"]) < 1.0
+    assert "rj_rms_ps" not in figures
+    if flipped is None:
+        assert float(figures["eye_height_mv"]) == pytest.approx(300.0, abs=1.0)
+
+
 @pytest.mark.parametrize("options, reason", [
     (["--stop", "300n"], "short of"),
     (["--lag", "40:44"], "outside 40:44"),

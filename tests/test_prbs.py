@@ -45,6 +45,12 @@ def test_prbs15_piece_holds_longest_runs():
     assert piece[301:315] == [0] * 14 and piece[315] == 1
 
 
+def test_prbs15_record_plays_period_twice():
+    bits = prbs.pattern_bits("prbs15")
+    assert len(bits) == 2 * prbs.PRBS15_PERIOD
+    assert bits[:prbs.PRBS15_PERIOD] == bits[prbs.PRBS15_PERIOD:] == prbs.prbs15(prbs.PRBS15_PERIOD)
+
+
 def test_prbs7_unchanged():
     bits = prbs.prbs7(127 * 2)
     assert bits[:127] == bits[127:]

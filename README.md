@@ -149,6 +149,7 @@ You need these tools of the machine, which no package registry serves:
   against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
   that failed is listed in signoff/pending.
 - ngspice 45, Magic and the IHP SG13G2 kit under PDK_ROOT.
+- Verilator 5.046, which compiles the real-number model of the channel (model/README.md).
 - Python 3 with numpy, pytest and the klayout module, which .ci/run installs.
 
 | Command | What it does |
@@ -158,9 +159,10 @@ You need these tools of the machine, which no package registry serves:
 | `make eye` | Runs the eye bench at tt at both source swings and prints its figures |
 | `make crossings` | Runs each block's shortest bench at six crossings of the specification's ranges and writes runs/crossings_DATE.csv, failures too (about 5 min on 8 cores) |
 | `make prbs15` | Runs the eye bench on a 600-bit piece of PRBS15 at ss_cold and tt, a robustness run that no row judges |
-| `make test` | Runs the tests of the eye measurement, the patterns and the loop-opening generator, draws the layout, then `signoff run` on every configuration, timed, then prints signoff/pending |
+| `make test` | Runs the tests of the eye measurement, the patterns, the loop-opening generator and the model, draws the layout, then `signoff run` on every configuration, timed, then prints signoff/pending |
 | `bash .ci/run` | Installs what the checks use and runs `make test` |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | Runs one bench at one corner |
+| `python3 model/run_model.py --params P --pulse F --pattern prbs7 --build DIR --out WAVE` | Compiles the real-number model and plays a pattern through it (model/README.md) |
 
 The benches are plain ngspice decks under benches/. The eye decks write the differential output with
 wrdata, and benches/eye.py measures bit errors, peak-to-peak jitter, eye height and the random-jitter

@@ -1,0 +1,106 @@
+# Channel model
+
+model/channel.sv is a real-number SystemVerilog model of the channel. It is sampled 64 times a unit
+interval (dt = UI/64, 12.2 ps at 1.28 Gb/s) and carries differential voltages from the CTLE input to
+the output.
+
+| Block | Module | Equation |
+|---|---|---|
+| Source, cable and termination | `cable_sample` in `channel` | x[n] = sum over bits k of b_k p[n - 64 (idle_ui + k)], with b_k = +-1 |
+| CTLE stages hf and mf | `ctle_stage` | gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) |
+| Limiting stages la1, la2 and the driver | `limiter` | y = pole(clip tanh(gain x / clip)) |
+| Offset loop | `offset_loop` | dv_corr/dt = -2 pi loop_ugf_hz / (la2_gain drv_gain) sensed |
+| One pole | `one_pole` | y[n] = a y[n-1] + b0 x[n] + b1 x[n-1] |
+
+The pulse response p is applied bit by bit, so a sample costs about L/64 multiply-adds for a pulse of
+L samples. Each CTLE stage is computed as a direct term wp1/wz plus (1 - wp1/wz) times a one-pole
+low-pass at wp1, then the gain and the pole at wp2. Every pole is ramp-invariant (a = exp(-w dt),
+b0 = 1 - (1 - a)/(w dt), b1 = (1 - a)/(w dt) - a), so its samples are exact for an input that is linear
+between them, also for poles near 10 GHz.
+
+The offset correction v_corr and the input-referred offset loop_offset_v are added at la1's output,
+before la2. The loop senses the output through one pole at loop_sense_pole_hz and integrates it. The
+integrator starts at its no-signal state, v_corr = -loop_offset_v, so the output is zero with no
+signal. It integrates the sensed output up to the previous sample, which delays the correction by one
+sample (12.2 ps) against a loop of about 60 kHz.
+
+The source is held at zero for idle_ui unit intervals, then plays the bits. The record runs from t = 0
+to the end of the last bit, (idle_ui + bits) UI, one sample a line.
+
+## Running it
+
+model/run_model.py reads and checks the input files, generates the bits with benches/prbs.py,
+compiles the model with Verilator into the build folder, and runs it:
+
+```
+python3 model/run_model.py --params P --pulse F --pattern prbs7|prbs15 [--bits N] --build DIR --out WAVE [--trace]
+```
+
+| Option | Meaning |
+|---|---|
+| `--pattern prbs7` | RECORD_BITS = 300 bits of PRBS7, as the eye benches play, or N bits with `--bits N` |
+| `--pattern prbs15` | The whole PRBS15 period played twice (65,534 bits), so that the offset loop has settled to the pattern before the second period |
+| `--trace` | Adds the internal stages' columns to the wave |
+| `--compile-only` | Compiles into DIR and stops |
+| `--no-compile` | Runs the model already compiled in DIR |
+
+The runner compiles on every call unless `--no-compile` is given, and it keeps nothing outside DIR.
+Runs with `--no-compile` can share one DIR, because each writes its normalised inputs to a folder of
+its own. The runner exits with 1 on any failure (Verilator missing, a compile error, a bad input file,
+a failed run), with the reason on stderr.
+
+The wave holds the columns below, separated by spaces and without a header. Only the first two are
+written without `--trace`.
+
+| Column | Name | Signal |
+|---|---|---|
+| 1 | time_s | t = n dt |
+| 2 | vdiff_v | Output, outp - outn |
+| 3 | ctle_in_v | CTLE input, the pulse-response sum |
+| 4 | hf_out_v | hf stage output |
+| 5 | mf_out_v | mf stage output |
+| 6 | la1_out_v | la1 output, before the offset and the correction are added |
+| 7 | la2_in_v | la2 input, la1_out_v + loop_offset_v + v_corr_v |
+| 8 | la2_out_v | la2 output |
+| 9 | drv_out_v | Driver output, equal to vdiff_v |
+| 10 | v_corr_v | Offset correction |
+| 11 | sensed_v | Output after the sense pole |
+
+To measure the eye of a model run, you pass `--noise none` to benches/eye.py, because the model has
+no noise file. With `--pattern prbs15`, eye.py compares the whole period of 32,767 bits at the end of
+the record. Note that the record ends exactly on the last bit's end (235.156 ns for PRBS7 with one idle
+unit interval), so a `--stop` of 235.2n fails it.
+
+## Input files
+
+The parameter file holds one `name value` pair a line in SI units. A `#` starts a comment, and blank
+lines are skipped. Every name below must be given exactly once. An unknown name, a missing name, a
+duplicate, or a value that is not a finite number fails the run.
+
+| Name | Unit | Rule |
+|---|---|---|
+| ui_s | s | positive |
+| samples_per_ui | | exactly 64 |
+| idle_ui | UI | whole number, 0 or more |
+| hf_gain, mf_gain | | positive |
+| hf_zero_hz, hf_pole1_hz, hf_pole2_hz, mf_zero_hz, mf_pole1_hz, mf_pole2_hz | Hz | positive |
+| la1_gain, la2_gain, drv_gain | | positive |
+| la1_clip_v, la2_clip_v, drv_clip_v | V | positive |
+| la1_pole_hz, la2_pole_hz, drv_pole_hz | Hz | positive |
+| loop_ugf_hz | Hz | 0 or more, 0 opens the loop |
+| loop_sense_pole_hz | Hz | positive |
+| loop_offset_v | V | any |
+
+The pulse file holds one value a line (volts), p[0] first, where p[n] is the differential voltage at
+the CTLE input at t_b + n dt after a single +1 bit that starts at t_b, over a zero baseline. It must
+hold 40 to 1024 unit intervals (2,560 to 65,536 samples). A PRBS7 record may hold at most 131,072
+bits.
+
+## Tests
+
+tests/test_model.py compiles the model once per session and checks it against responses of known
+answer: the pulse-response sum sample by sample, a step through each kind of pole against its exact
+exponential, the CTLE's direct step and settling, the limiters' small-signal gain and clip level, the
+integrator's ramp rate, the cancelled offset with no signal, the bad input files, and an eye of PRBS7
+and of the PRBS15 period through eye.py. Every stage that a test does not look at is made transparent
+(gain 1, clip 1 kV, poles at 1e18 Hz, zero equal to the first pole, loop opened).
