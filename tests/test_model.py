@@ -58,13 +58,13 @@ def runner(*options):
 @pytest.fixture(scope="session")
 def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_build")
-    print(f"model: compiling into {folder}")
     result = runner("--compile-only", "--build", str(folder))
     assert result.returncode == 0, result.stdout + result.stderr
+    print(result.stdout)
     return str(folder)
 
 
-def play(build, folder, params, pulse, bits=None, pattern="prbs7", trace=True):
+def play(build, folder, params, pulse, bits=None, pattern="prbs7", trace=True, load=True):
     params_path, pulse_path, wave = folder / "params.txt", folder / "pulse.txt", folder / "wave.txt"
     params_path.write_text(params_text(params))
     pulse_path.write_text("".join(f"{float(value)!r}\n" for value in pulse))
@@ -76,6 +76,8 @@ def play(build, folder, params, pulse, bits=None, pattern="prbs7", trace=True):
         options.append("--trace")
     result = runner(*options)
     assert result.returncode == 0, result.stdout + result.stderr
+    if not load:
+        return None, result
     data = np.loadtxt(wave)
     return {name: data[:, index] for index, name in enumerate(COLUMNS[:data.shape[1]])}, result
 
@@ -236,8 +238,10 @@ def test_prbs7_eye_of_model(build, tmp_path):
 
 
 def test_prbs15_plays_whole_period_twice(build, tmp_path):
-    wave, result = play(build, tmp_path, realistic(), lossy_pulse(), pattern="prbs15", trace=False)
-    assert len(wave["time"]) == (1 + 2 * prbs.PRBS15_PERIOD) * 64 + 1
+    _, result = play(build, tmp_path, realistic(), lossy_pulse(), pattern="prbs15", trace=False, load=False)
+    print(result.stdout)
+    with open(tmp_path / "wave.txt") as handle:
+        assert sum(1 for _ in handle) == (1 + 2 * prbs.PRBS15_PERIOD) * 64 + 1
     figures = eye(tmp_path, "--pattern", "prbs15")
     assert int(figures["bit_errors"]) == 0
     assert int(figures["compared_bits"]) == prbs.PRBS15_PERIOD
