@@ -47,7 +47,8 @@ python3 model/run_model.py --params P --pulse F --pattern prbs7|prbs15 [--bits N
 The runner compiles on every call unless `--no-compile` is given, and it keeps nothing outside DIR.
 In `python3 -m pytest -s tests/test_model.py` on commit 92bef79, on 8 cores shared with other jobs
 (load average 9.5), the compile took 5.6 s and a PRBS15 run of 4,194,241 samples 7.1 s. The PRBS15
-wave is about 150 MB, and eye.py takes about 11 s more to measure it.
+wave is about 150 MB. test_prbs15_plays_whole_period_twice, which also measures that wave with
+eye.py, took 18.5 s in the same run.
 Runs with `--no-compile` can share one DIR, because each writes its normalised inputs to a folder of
 its own. The runner exits with 1 on any failure (Verilator missing, a compile error, a bad input file,
 a failed run), with the reason on stderr.
