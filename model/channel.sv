@@ -65,6 +65,24 @@ module ctle_stage (
 endmodule
 
 
+// Zero and pole: (1 + s/wz) / (1 + s/wp), a direct term plus a one-pole low-pass
+module zero_pole (
+  input  logic clk,
+  input  logic rst,
+  input  real  zero_hz,
+  input  real  pole_hz,
+  input  real  dt,
+  input  real  x,
+  output real  y
+);
+  real direct, low;
+
+  assign direct = pole_hz / zero_hz;
+  one_pole low_pass (.clk, .rst, .pole_hz, .dt, .x, .y(low));
+  assign y = direct * x + (1.0 - direct) * low;
+endmodule
+
+
 // Limiting stage or driver: static tanh, then one pole
 module limiter (
   input  logic clk,
@@ -126,7 +144,7 @@ module channel;
   real ui_s, samples_per_ui, idle_ui_value;
   real hf_gain, hf_zero_hz, hf_pole1_hz, hf_pole2_hz;
   real mf_gain, mf_zero_hz, mf_pole1_hz, mf_pole2_hz;
-  real la1_gain, la1_clip_v, la1_pole_hz;
+  real la1_gain, la1_clip_v, la1_pole_hz, inject_zero_hz, inject_pole_hz;
   real la2_gain, la2_clip_v, la2_pole_hz;
   real drv_gain, drv_clip_v, drv_pole_hz;
   real loop_ugf_hz, loop_sense_pole_hz, loop_offset_v;
@@ -145,7 +163,7 @@ module channel;
   logic clk = 1'b0;
   logic rst = 1'b1;
   real ctle_in;
-  real hf_out, mf_out, la1_out, la2_in, la2_out, drv_out, sensed, v_corr;
+  real hf_out, mf_out, la1_out, la1_shelved, la2_in, la2_out, drv_out, sensed, v_corr;
 
   // signal path
   ctle_stage hf (.clk, .rst, .gain(hf_gain), .zero_hz(hf_zero_hz), .pole1_hz(hf_pole1_hz), .pole2_hz(hf_pole2_hz),
@@ -153,7 +171,12 @@ module channel;
   ctle_stage mf (.clk, .rst, .gain(mf_gain), .zero_hz(mf_zero_hz), .pole1_hz(mf_pole1_hz), .pole2_hz(mf_pole2_hz),
                  .dt, .x(hf_out), .y(mf_out));
   limiter la1 (.clk, .rst, .gain(la1_gain), .clip_v(la1_clip_v), .pole_hz(la1_pole_hz), .dt, .x(mf_out), .y(la1_out));
-  assign la2_in = la1_out + loop_offset_v + v_corr;
+
+  // The inject pair's gates follow la1's output through their gate-drain capacitance, which
+  // takes a shelf off la1's gain above about 100 MHz.
+  zero_pole inject (.clk, .rst, .zero_hz(inject_zero_hz), .pole_hz(inject_pole_hz), .dt, .x(la1_out), .y(la1_shelved));
+  assign la2_in = la1_shelved + loop_offset_v + v_corr;
+
   limiter la2 (.clk, .rst, .gain(la2_gain), .clip_v(la2_clip_v), .pole_hz(la2_pole_hz), .dt, .x(la2_in), .y(la2_out));
   limiter drv (.clk, .rst, .gain(drv_gain), .clip_v(drv_clip_v), .pole_hz(drv_pole_hz), .dt, .x(la2_out), .y(drv_out));
 
@@ -205,6 +228,8 @@ module channel;
     read_parameter(fd, "la1_gain", la1_gain);
     read_parameter(fd, "la1_clip_v", la1_clip_v);
     read_parameter(fd, "la1_pole_hz", la1_pole_hz);
+    read_parameter(fd, "inject_zero_hz", inject_zero_hz);
+    read_parameter(fd, "inject_pole_hz", inject_pole_hz);
     read_parameter(fd, "la2_gain", la2_gain);
     read_parameter(fd, "la2_clip_v", la2_clip_v);
     read_parameter(fd, "la2_pole_hz", la2_pole_hz);

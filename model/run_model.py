@@ -28,7 +28,7 @@ PARAMETERS = (
     "ui_s", "samples_per_ui", "idle_ui",
     "hf_gain", "hf_zero_hz", "hf_pole1_hz", "hf_pole2_hz",
     "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz",
-    "la1_gain", "la1_clip_v", "la1_pole_hz",
+    "la1_gain", "la1_clip_v", "la1_pole_hz", "inject_zero_hz", "inject_pole_hz",
     "la2_gain", "la2_clip_v", "la2_pole_hz",
     "drv_gain", "drv_clip_v", "drv_pole_hz",
     "loop_ugf_hz", "loop_sense_pole_hz", "loop_offset_v",

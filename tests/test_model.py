@@ -32,7 +32,7 @@ def transparent(**changes):
         "ui_s": UI, "samples_per_ui": 64, "idle_ui": IDLE_UI,
         "hf_gain": 1, "hf_zero_hz": 1e9, "hf_pole1_hz": 1e9, "hf_pole2_hz": FAR_HZ,
         "mf_gain": 1, "mf_zero_hz": 1e9, "mf_pole1_hz": 1e9, "mf_pole2_hz": FAR_HZ,
-        "la1_gain": 1, "la1_clip_v": HUGE_CLIP, "la1_pole_hz": FAR_HZ,
+        "la1_gain": 1, "la1_clip_v": HUGE_CLIP, "la1_pole_hz": FAR_HZ, "inject_zero_hz": 1e9, "inject_pole_hz": 1e9,
         "la2_gain": 1, "la2_clip_v": HUGE_CLIP, "la2_pole_hz": FAR_HZ,
         "drv_gain": 1, "drv_clip_v": HUGE_CLIP, "drv_pole_hz": FAR_HZ,
         "loop_ugf_hz": 0, "loop_sense_pole_hz": FAR_HZ, "loop_offset_v": 0,
@@ -160,6 +160,21 @@ def test_ctle_zero_gives_direct_step_then_pole(build, tmp_path):
     print(f"ctle: step jumps to {response[0]:.3f} and ends at {response[-1]:.4f}")
     assert response[0] == pytest.approx(gain * direct, rel=0.05)
     assert response[-1] == pytest.approx(gain, rel=1e-3)
+    assert response == pytest.approx(expected[window], abs=1e-6)
+
+
+def test_inject_shelf_steps_down_to_its_ratio(build, tmp_path):
+    # zero at 120 MHz over a pole at 100 MHz: la2's input jumps to 5/6 of la1's step, then settles to it
+    amplitude, zero_hz, pole_hz = 1e-3, 120e6, 100e6
+    params = transparent(inject_zero_hz=zero_hz, inject_pole_hz=pole_hz)
+    wave, _ = play(build, tmp_path, params, one_ui_pulse(amplitude), bits=STEP_BITS)
+    direct = pole_hz / zero_hz
+    low = ramp_step_response(wave["time"], 1 / (2 * math.pi * pole_hz), STEP_START * DT)
+    expected = direct + (1 - direct) * low
+    window = slice(STEP_START, STEP_START + STEP_BITS * 64)
+    response = wave["la2_in"][window] / -amplitude
+    print(f"inject: step jumps to {response[0]:.4f} and reaches {response[-1]:.4f}")
+    assert response[0] == pytest.approx(direct, rel=0.01)
     assert response == pytest.approx(expected[window], abs=1e-6)
 
 

@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+"""Channel model bench."""
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import eye  # noqa: E402
+import prbs  # noqa: E402
+
+UI = prbs.UI_PS * 1e-12
+EDGE = prbs.EDGE_PS * 1e-12
+SAMPLES_PER_UI = 64
+PULSE_UI = 96
+SOURCE_VPP = 0.2
+EYE_DECK = "benches/eye.sp"
+EYE_POST = ["--stop", "235.2n", "--lag", "40:44"]
+# The model's record ends on the last bit, 44 ps before the transient's stop.
+MODEL_POST = ["--stop", f"{(prbs.IDLE_UI + prbs.RECORD_BITS) * prbs.UI_PS / 1e3:.5f}n", "--lag", "40:44"]
+RUN_MINUTES = 25
+
+# differential nodes along the channel, as the eye netlist names them
+NODES = {
+    "rx": ("rxp", "rxn"),
+    "hf": ("xdut.xeq.midp", "xdut.xeq.midn"),
+    "mf": ("xdut.eqp", "xdut.eqn"),
+    "la1": ("xdut.la1p", "xdut.la1n"),
+    "la2": ("xdut.la2p", "xdut.la2n"),
+    "drv": ("outp", "outn"),
+}
+
+# fit bands
+CTLE_BAND_HZ = (5e6, 5e9)
+STAGE_BAND_HZ = (10e6, 5e9)
+SHELF_BAND_HZ = 300e6
+SHELF_WEIGHT = 10.0
+LOOP_BAND_HZ = (5e3, 2e6)
+REFERENCE_HZ = 20e6
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+# deck assembly
+
+def subckt_names(text):
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def inline(path, given, seen=()):
+    # Expand .include lines, leaving out files whose cells the netlist gives.
+    path = (ROOT / path).resolve()
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"(?i)\s*\.include\s+\"?([^\"\s]+)\"?", line)
+        if match:
+            child = (ROOT / match[1]).resolve()
+            if not child.is_file():
+                raise BenchError(f"{path.name}: included file {match[1]} not found; run make generated")
+            if subckt_names(child.read_text()) & given:
+                lines.append(f"* {match[1]} left out, the netlist gives its cells")
+                continue
+            lines += inline(child, given, (*seen, path))
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_body(path, given):
+    # the deck without its title, defaults and .end
+    lines = inline(path, given)[1:]
+    return [line for line in lines
+            if not re.match(r"(?i)\s*\.(param\s+(corner_index|source_vpp)\s*=|end\s*$)", line)]
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} not found")
+        self.name = os.environ.get("SIGNOFF_CORNER", "?")
+        self.given = subckt_names(self.netlist.read_text())
+        header = self.header.read_text()
+        self.params = [line for line in header.splitlines() if line.lower().startswith(".param")]
+        if not any("corner_index" in line for line in self.params):
+            raise BenchError("the header sets no corner_index, so the codes of the corner are unknown")
+
+    def deck(self, title, body):
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".param source_vpp={SOURCE_VPP}",
+            *body,
+            # restate the corner after the deck's own defaults
+            *self.params,
+            ".end",
+        ]) + "\n"
+
+
+def setup_body(corner):
+    # eye netlist without its pattern
+    return deck_body("benches/eye_setup.sp", corner.given)
+
+
+# A singular matrix that gmin stepping then clears is routine in the operating point; these are not.
+ERROR_LINE = re.compile(r"(?i)^(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open|"
+                        r"undefined parameter|too (few|many) parameters|no such vector|interrupted due to error")
+
+
+def run_ngspice(corner, name, text, minutes=RUN_MINUTES):
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    say(f"running {name} at {corner.name}")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    bad = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line.strip())]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {log}")
+    return output
+
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 3 or data.shape[1] < columns or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected {columns} finite columns")
+    return data
+
+
+# characterisation decks
+
+def probe_deck(corner, title, source, analysis, output):
+    # the eye netlist driven by SOURCE, with every stage written to OUTPUT
+    probes = " ".join(f"v({p})-v({n})" for p, n in NODES.values())
+    return corner.deck(f"model bench: {title}", setup_body(corner) + [
+        f"Vpattern pattern 0 {source}", ".control", *analysis, "set wr_singlescale", f"wrdata {output} {probes}", ".endc"])
+
+
+def ac_deck(corner):
+    return probe_deck(corner, "stage responses", "dc 0 ac 1", ["op", "ac dec 40 1k 5g"], "model_ac.txt")
+
+
+def ramp_deck(corner):
+    # A slow ramp of the source reads each stage's large-signal curve. The
+    # offset loop moves by well under a millivolt in the 120 ns, so it is as
+    # good as open.
+    return probe_deck(corner, "large-signal curves", "dc 0 pwl(0 0 5n 0 35n 8 95n -8 125n 0)",
+                      ["tran 20p 125n 0 20p"], "model_ramp.txt")
+
+
+def pulse_deck(corner):
+    # one +1 bit after the idle interval, with the eye source's edges
+    start = prbs.IDLE_UI * UI
+    points = [(0, 0), (start - EDGE / 2, 0), (start + EDGE / 2, 1), (start + UI - EDGE / 2, 1), (start + UI + EDGE / 2, 0)]
+    pwl = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+    stop = start + (PULSE_UI + 1) * UI
+    return corner.deck("model bench: pulse response", setup_body(corner) + [
+        f"Vpattern pattern 0 dc 0 pwl({pwl})",
+        ".control",
+        f"tran 5p {stop * 1e9:.4f}n 0 5p",
+        "set wr_singlescale",
+        "set numdgt=16",
+        "wrdata model_pulse_raw.txt v(rxp)-v(rxn)",
+        ".endc",
+    ])
+
+
+def eye_deck(corner):
+    return corner.deck("model bench: transistor eye", deck_body(EYE_DECK, corner.given))
+
+
+# fits
+
+def levenberg(residual, start, iterations=200):
+    # Levenberg-Marquardt on log parameters, numerical Jacobian
+    x = np.log(np.asarray(start, dtype=float))
+    damping = 1e-3
+    error = residual(np.exp(x))
+    cost = float(np.sum(error ** 2))
+    for _ in range(iterations):
+        jacobian = np.empty((len(error), len(x)))
+        for column in range(len(x)):
+            step = x.copy()
+            step[column] += 1e-6
+            jacobian[:, column] = (residual(np.exp(step)) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while True:
+            delta = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = residual(np.exp(x + delta))
+            trial_cost = float(np.sum(trial ** 2))
+            if trial_cost < cost:
+                x, error, cost = x + delta, trial, trial_cost
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+            if damping > 1e9:
+                return np.exp(x), cost
+        if np.max(np.abs(delta)) < 1e-8:
+            break
+    return np.exp(x), cost
+
+
+def complex_residual(model, freq, measured, weight=1.0):
+    ratio = np.log(model(freq) / measured)
+    return np.concatenate([weight * ratio.real, weight * np.angle(np.exp(1j * ratio.imag))])
+
+
+def zero_two_poles(params, freq):
+    gain, zero, pole1, pole2 = params
+    s = 1j * freq
+    return gain * (1 + s / zero) / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def best_of(residual, starts):
+    fits = [levenberg(residual, start) for start in starts]
+    return min(fits, key=lambda fit: fit[1])
+
+
+def fit_ctle(freq, response):
+    band = (freq >= CTLE_BAND_HZ[0]) & (freq <= CTLE_BAND_HZ[1])
+    f, h = freq[band], response[band]
+    starts = [(abs(h[0]), zero, pole, 2 * pole) for zero in (50e6, 150e6, 400e6) for pole in (0.5e9, 1.5e9, 4e9)]
+    params, cost = best_of(lambda p: complex_residual(lambda x: zero_two_poles(p, x), f, h), starts)
+    gain, zero, pole1, pole2 = params
+    return (gain, zero, min(pole1, pole2), max(pole1, pole2)), math.sqrt(cost / (2 * len(f)))
+
+
+def fit_stage(freq, response):
+    band = (freq >= STAGE_BAND_HZ[0]) & (freq <= STAGE_BAND_HZ[1])
+    f, h = freq[band], response[band]
+    model = lambda p: (lambda x: p[0] / (1 + 1j * x / p[1]))
+    params, cost = levenberg(lambda p: complex_residual(model(p), f, h), (abs(h[0]), 2e9))
+    return tuple(params), math.sqrt(cost / (2 * len(f)))
+
+
+def fit_shelved_stage(freq, response):
+    # The inject pair's gates follow la1's output through their gate-drain
+    # capacitance, which takes about a tenth off la1's gain above 100 MHz. The
+    # shelf is a few percent of gain but moves la1's slow crossings by tens of
+    # ps, so the band below 300 MHz is weighted tenfold.
+    band = (freq >= STAGE_BAND_HZ[0]) & (freq <= STAGE_BAND_HZ[1])
+    f, h = freq[band], response[band]
+    weight = np.where(f < SHELF_BAND_HZ, SHELF_WEIGHT, 1.0)
+    starts = [(abs(h[0]), zero, shelf, pole) for zero, shelf in ((80e6, 70e6), (150e6, 120e6), (300e6, 250e6))
+              for pole in (1e9, 2e9)]
+    params, cost = best_of(lambda p: complex_residual(lambda x: zero_two_poles(p, x), f, h, weight), starts)
+    return tuple(params), math.sqrt(cost / (2 * np.sum(weight ** 2)))
+
+
+def fit_loop(freq, chain):
+    # The loop shapes the chain as 1 / (1 + T), T = wu / (s (1 + s/ws)).
+    reference = np.interp(REFERENCE_HZ, freq, chain.real) + 1j * np.interp(REFERENCE_HZ, freq, chain.imag)
+    band = (freq >= LOOP_BAND_HZ[0]) & (freq <= LOOP_BAND_HZ[1])
+    f, h = freq[band], chain[band] / reference
+
+    def shaped(p):
+        return lambda x: 1 / (1 + p[0] / (1j * x * (1 + 1j * x / p[1])))
+
+    params, cost = levenberg(lambda p: complex_residual(shaped(p), f, h), (60e3, 5e6))
+    return tuple(params), math.sqrt(cost / (2 * len(f)))
+
+
+def fit_clip(x, y, gain):
+    # clip level of y = clip tanh(gain x / clip), the gain held at its small-signal value
+    top = np.max(np.abs(y))
+    candidates = np.geomspace(top * 0.5, top * 20, 400)
+    costs = [np.sum((y - clip * np.tanh(gain * x / clip)) ** 2) for clip in candidates]
+    best = candidates[int(np.argmin(costs))]
+    fine = np.linspace(best * 0.98, best * 1.02, 81)
+    costs = [np.sum((y - clip * np.tanh(gain * x / clip)) ** 2) for clip in fine]
+    clip = fine[int(np.argmin(costs))]
+    rms = math.sqrt(min(costs) / len(x))
+    return clip, rms
+
+
+def characterise(corner):
+    names = list(NODES)
+
+    # stage responses
+    data = read_table(corner.folder / "model_ac.txt", 1 + 2 * len(names))
+    freq = data[:, 0]
+    wave = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
+    params = {}
+    quality = {}
+    for stage, before in (("hf", "rx"), ("mf", "hf")):
+        (gain, zero, pole1, pole2), rms = fit_ctle(freq, wave[stage] / wave[before])
+        params.update({f"{stage}_gain": gain, f"{stage}_zero_hz": zero, f"{stage}_pole1_hz": pole1, f"{stage}_pole2_hz": pole2})
+        quality[f"{stage}_fit_rms"] = rms
+    (gain, zero, shelf, pole), rms = fit_shelved_stage(freq, wave["la1"] / wave["mf"])
+    params.update({"la1_gain": gain, "la1_pole_hz": pole, "inject_zero_hz": zero, "inject_pole_hz": shelf})
+    quality["la1_fit_rms"] = rms
+    for stage, before in (("la2", "la1"), ("drv", "la2")):
+        (gain, pole), rms = fit_stage(freq, wave[stage] / wave[before])
+        params.update({f"{stage}_gain": gain, f"{stage}_pole_hz": pole})
+        quality[f"{stage}_fit_rms"] = rms
+
+    # offset loop from the chain's low cut-off
+    (ugf, sense), rms = fit_loop(freq, wave["drv"] / wave["mf"])
+    params.update({"loop_ugf_hz": ugf, "loop_sense_pole_hz": sense, "loop_offset_v": 0.0})
+    quality["loop_fit_rms"] = rms
+
+    # large-signal curves
+    ramp = read_table(corner.folder / "model_ramp.txt", 1 + len(names))
+    curve = {name: ramp[:, 1 + index] for index, name in enumerate(names)}
+    for stage, before in (("la1", "mf"), ("la2", "la1"), ("drv", "la2")):
+        x = curve[before] - np.median(curve[before])
+        y = curve[stage] - np.median(curve[stage])
+        clip, rms = fit_clip(x, y, params[f"{stage}_gain"])
+        params[f"{stage}_clip_v"] = clip
+        quality[f"{stage}_curve_rms_mv"] = rms * 1e3
+
+    params.update({"ui_s": UI, "samples_per_ui": SAMPLES_PER_UI, "idle_ui": prbs.IDLE_UI})
+    return params, quality
+
+
+def pulse_response(corner):
+    data = read_table(corner.folder / "model_pulse_raw.txt", 2)
+    time, volts = data[:, 0], data[:, 1]
+    start = prbs.IDLE_UI * UI
+    grid = start + np.arange(PULSE_UI * SAMPLES_PER_UI) * UI / SAMPLES_PER_UI
+    if grid[-1] > time[-1]:
+        raise BenchError("pulse record is shorter than the response wanted")
+    baseline = volts[0]
+    return np.interp(grid, time, volts) - baseline
+
+
+ORDER = ["ui_s", "samples_per_ui", "idle_ui",
+         "hf_gain", "hf_zero_hz", "hf_pole1_hz", "hf_pole2_hz",
+         "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz",
+         "la1_gain", "la1_clip_v", "la1_pole_hz", "inject_zero_hz", "inject_pole_hz",
+         "la2_gain", "la2_clip_v", "la2_pole_hz",
+         "drv_gain", "drv_clip_v", "drv_pole_hz",
+         "loop_ugf_hz", "loop_sense_pole_hz", "loop_offset_v"]
+
+
+def write_params(path, params, corner):
+    lines = [f"# channel model parameters at {corner.name}, written by model/characterise.py"]
+    lines += [f"{name} {params[name]:.9g}" for name in ORDER]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# measurements
+
+def measure(folder, wave, noise, extra):
+    command = [sys.executable, str(ROOT / "benches/eye.py"), "--dir", str(folder), "--wave", wave, "--noise", noise, *extra]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    if done.returncode != 0:
+        raise BenchError(f"eye.py on {wave} failed: {done.stderr.strip() or done.stdout.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def run_model(corner, pattern, wave):
+    command = [sys.executable, str(ROOT / "model/run_model.py"),
+               "--params", str(corner.folder / "model_params.txt"),
+               "--pulse", str(corner.folder / "model_pulse.txt"),
+               "--pattern", pattern, "--build", str(corner.folder / "model_build"),
+               "--out", str(corner.folder / wave)]
+    say(f"running the model on {pattern}")
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    (corner.folder / f"{wave}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the model failed on {pattern}: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+
+
+def main():
+    try:
+        corner = Corner()
+
+        # Run the transistor eye beside the characterisation decks.
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            transistor = pool.submit(run_ngspice, corner, "eye", eye_deck(corner))
+            for name, deck in (("stages", ac_deck(corner)), ("curves", ramp_deck(corner)), ("pulse", pulse_deck(corner))):
+                run_ngspice(corner, name, deck)
+            transistor.result()
+
+        # fit the blocks
+        say("fitting the stages")
+        params, quality = characterise(corner)
+        pulse = pulse_response(corner)
+        write_params(corner.folder / "model_params.txt", params, corner)
+        (corner.folder / "model_pulse.txt").write_text("\n".join(f"{value:.9g}" for value in pulse) + "\n")
+
+        # run the model
+        run_model(corner, "prbs7", "model_prbs7_wave.txt")
+        run_model(corner, "prbs15", "model_prbs15_wave.txt")
+
+        # measure both
+        say("measuring the eyes")
+        transistor = measure(corner.folder, "eye_wave.txt", "eye_noise.txt", EYE_POST)
+        model7 = measure(corner.folder, "model_prbs7_wave.txt", "none", MODEL_POST)
+        model15 = measure(corner.folder, "model_prbs15_wave.txt", "none", ["--pattern", "prbs15"])
+    except BenchError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    # report
+    figures = {
+        "transistor_jitter_ps": transistor["jitter_pp_ps"],
+        "model_jitter_ps": model7["jitter_pp_ps"],
+        "jitter_gap_ps": abs(model7["jitter_pp_ps"] - transistor["jitter_pp_ps"]),
+        "transistor_eye_height_mv": transistor["eye_height_mv"],
+        "model_eye_height_mv": model7["eye_height_mv"],
+        "model_bit_errors": model7["bit_errors"],
+        "prbs15_jitter_ps": model15["jitter_pp_ps"],
+        "prbs15_eye_height_mv": model15["eye_height_mv"],
+        "prbs15_bit_errors": model15["bit_errors"],
+        "pulse_peak_mv": float(np.max(pulse)) * 1e3,
+        **params, **quality,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,6 +9,7 @@ the output.
 | Source, cable and termination | `cable_sample` in `channel` | x[n] = sum over bits k of b_k p[n - 64 (idle_ui + k)], with b_k = +-1 |
 | CTLE stages hf and mf | `ctle_stage` | gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) |
 | Limiting stages la1, la2 and the driver | `limiter` | y = pole(clip tanh(gain x / clip)) |
+| Inject pair's shelf on la1's output | `zero_pole` | (1 + s/wz) / (1 + s/wp) |
 | Offset loop | `offset_loop` | dv_corr/dt = -2 pi loop_ugf_hz / (la2_gain drv_gain) sensed |
 | One pole | `one_pole` | y[n] = a y[n-1] + b0 x[n] + b1 x[n-1] |
 
@@ -18,8 +19,11 @@ low-pass at wp1, then the gain and the pole at wp2. Every pole is ramp-invariant
 b0 = 1 - (1 - a)/(w dt), b1 = (1 - a)/(w dt) - a), so its samples are exact for an input that is linear
 between them, also for poles near 10 GHz.
 
-The offset correction v_corr and the input-referred offset loop_offset_v are added at la1's output,
-before la2. The loop senses the output through one pole at loop_sense_pole_hz and integrates it. The
+The offset inject pair hangs on la1's output, and its gates (the op-amp output and vref) follow that
+output through their gate-drain capacitance. This takes about a tenth off la1's gain above 100 MHz.
+The shelf is small, but la1's output crosses slowly, so it moves la1's crossings by tens of ps; the
+model places it on la1's output as a zero over a pole, inject_zero_hz over inject_pole_hz. The offset
+correction v_corr and the input-referred offset loop_offset_v are added after the shelf, before la2. The loop senses the output through one pole at loop_sense_pole_hz and integrates it. The
 integrator starts at its no-signal state, v_corr = -loop_offset_v, so the output is zero with no
 signal. It integrates the sensed output up to the previous sample, which delays the correction by one
 sample (12.2 ps) against a loop of about 60 kHz.
@@ -64,7 +68,7 @@ written without `--trace`.
 | 4 | hf_out_v | hf stage output |
 | 5 | mf_out_v | mf stage output |
 | 6 | la1_out_v | la1 output, before the offset and the correction are added |
-| 7 | la2_in_v | la2 input, la1_out_v + loop_offset_v + v_corr_v |
+| 7 | la2_in_v | la2 input, la1_out_v through the inject shelf, + loop_offset_v + v_corr_v |
 | 8 | la2_out_v | la2 output |
 | 9 | drv_out_v | Driver output, equal to vdiff_v |
 | 10 | v_corr_v | Offset correction |
@@ -91,6 +95,7 @@ duplicate, or a value that is not a finite number fails the run.
 | la1_gain, la2_gain, drv_gain | | positive |
 | la1_clip_v, la2_clip_v, drv_clip_v | V | positive |
 | la1_pole_hz, la2_pole_hz, drv_pole_hz | Hz | positive |
+| inject_zero_hz, inject_pole_hz | Hz | positive |
 | loop_ugf_hz | Hz | 0 or more, 0 opens the loop |
 | loop_sense_pole_hz | Hz | positive |
 | loop_offset_v | V | any |
@@ -104,7 +109,7 @@ bits.
 
 tests/test_model.py compiles the model once per session and checks it against responses of known
 answer: the pulse-response sum sample by sample, a step through each kind of pole against its exact
-exponential, the CTLE's direct step and settling, the limiters' small-signal gain and clip level, the
+exponential, the CTLE's direct step and settling, the inject shelf's step, the limiters' small-signal gain and clip level, the
 integrator's ramp rate, the cancelled offset with no signal, the bad input files, and an eye of PRBS7
 and of the PRBS15 period through eye.py. Every stage that a test does not look at is made transparent
 (gain 1, clip 1 kV, poles at 1e18 Hz, zero equal to the first pole, loop opened).
