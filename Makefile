@@ -7,7 +7,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated layout layout-png eye prbs15 crossings pytest signoff test clean
+.PHONY: all generated layout layout-png eye prbs15 crossings cable-compare pytest signoff test clean
 
 all: generated layout
 
@@ -60,6 +60,18 @@ crossings: generated layout
 	-$(SIGNOFF) run crossings/channel_crossings.toml
 	cp build/signoff/channel_crossings/spec/values.csv runs/crossings_$$(date +%Y-%m-%d).csv
 	@echo "crossings: wrote runs/crossings_$$(date +%Y-%m-%d).csv"
+
+# Eye on the bridged-T cable and on the RLGC ladder at tt and at the corners of
+# worst jitter and eye height, outside CI. A missed row is a result, so the run's
+# exit status is ignored, and sweeps/cable_compare.py fails on any missing figure.
+cable-compare: generated layout
+	rm -rf build/signoff/cable_compare
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim sweeps/cable_compare.toml eye eye_ladder --corner tt,ss_cold,ss_hot_bcs --at source_vpp=0.2 \
+	  -j 2 --out build/signoff/cable_compare || true; \
+	wall=$$(( $$(date +%s) - start )); \
+	echo "cable-compare: signoff sim took $$wall s on 2 cores"; \
+	$(PYTHON) sweeps/cable_compare.py --corners tt,ss_cold,ss_hot_bcs --wall-s $$wall --cores 2
 
 pytest:
 	$(PYTHON) -m pytest -v tests

@@ -4,6 +4,7 @@ Eye after the cable, PRBS7
 
 .include benches/prbs7.inc
 .include benches/eye_setup.sp
+.include benches/eye_cable.sp
 
 .control
 * estimate output noise at the no-signal point

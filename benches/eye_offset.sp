@@ -5,6 +5,7 @@ Eye with the op-amp offset, filter settled with data running
 
 .include benches/prbs7.inc
 .include benches/eye_setup.sp
+.include benches/eye_cable.sp
 
 * Pull the op-amp's summing node by vos/R, which shifts the settled output by vos
 * as the op-amp's own input offset would. R is the filter's 1.2 Mohm at tt.

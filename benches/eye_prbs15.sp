@@ -4,6 +4,7 @@ Eye after the cable, PRBS15 piece with its longest runs
 
 .include benches/prbs15_piece.inc
 .include benches/eye_setup.sp
+.include benches/eye_cable.sp
 
 .control
 * estimate output noise at the no-signal point

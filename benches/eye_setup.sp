@@ -1,4 +1,5 @@
-* Eye bench netlist: source, cable, channel and load
+* Eye bench netlist: source, channel and load
+* Each eye deck includes one cable file as well (eye_cable.sp or eye_cable_ladder.sp).
 
 * codes chosen per corner (corner_index): tt 0, ss_cold 1, ss_hot 2, ff_cold 3,
 * ss_hot_bcs 4, ff_hot_wcs 5. The crossings outside CI (6 to 11) take the codes
@@ -12,7 +13,6 @@
 + : corner_index == 8 ? 5 : corner_index == 9 ? 3 : 3}
 .param swing={source_vpp}
 
-.include benches/cable.sp
 .include circuits/eq_core.sp
 .include circuits/offset_filter.sp
 .include circuits/channel.sp
@@ -30,8 +30,7 @@ En srcn_int 0 value={0.9 - swing/4*v(pattern)}
 Rsp srcp_int srcp 50
 Rsn srcn_int srcn 50
 
-* cable, channel and load
-xcable srcp srcn rxp rxn cable
+* channel and load
 xdut rxp rxn outp outn hf0 hf1 hf2 mf0 mf1 mf2 ibias vdd 0 channel
 Rload outp outn 100
 Clp outp 0 200f
