@@ -354,8 +354,9 @@ def main():
 
     # section figures
     unknowns = ladder.unknowns_per_section()
-    print(f"ladder_fit: section L0 + 2M {ladder.section_inductance() * 1e9:.4f} nH (coil {ladder.coil_inductance() * 1e9:.4f} nH, "
-          f"k {COUPLING:g}), C {ladder.section_capacitance() * 1e12:.4f} pF")
+    print(f"ladder_fit: section L0 + 2M {ladder.section_inductance() * 1e9:.4f} nH "
+          f"(coil {ladder.coil_inductance() * 1e9:.4f} nH, k {COUPLING:g}), "
+          f"C {ladder.section_capacitance() * 1e12:.4f} pF")
     print(f"ladder_fit: cut-off 1/(pi sqrt(LC)) {ladder.cutoff() / 1e9:.3f} GHz, "
           f"of the coupled chain {ladder.chain_cutoff() / 1e9:.3f} GHz")
     print(f"ladder_fit: {SKIN_CELLS} R-L cells and {DIELECTRIC_BRANCHES} R-C branch a section, "
@@ -387,7 +388,8 @@ def main():
         worst_delay = np.max(np.abs(phase_delay(dense, fitted) - phase_delay(dense, line)))
         print(f"ladder_fit: worst error from 10 MHz to {top / 1e9:g} GHz: loss {worst_loss:.3f} dB, "
               f"phase delay {worst_delay * 1e12:.0f} ps")
-    # Compare both cables with the line on an equalized PRBS7 wave.
+
+    # compare both cables with the line on an equalized wave
     cells = fit_sections(skin, tan_delta)
     bridged = lambda f: transfer(model(f, cells, DELAY_S - LATENCY_CUT_S))
     print(f"ladder_fit: equalized PRBS7 wave against the line, RMS error over its swing: "
