@@ -122,6 +122,36 @@ Offset loop too fast after the pre-driver
    63 kHz at tt. Each 17 pF is three 61.5 um cap_cmim units, because the kit's DRC allows at most
    5625 um2 in one MIM device.
 
+Channel model
+-------------
+
+Each failure below was met while model/characterise.py was fitted at tt with the extracted core, by
+running its decks by hand and comparing each stage's crossings with the transistors' own
+(`v(xdut.eqp)`, `v(xdut.la1p)` and so on, saved from a copy of the eye deck).
+
+la1's shelf left out
+   With every limiting stage as a tanh and one pole, the model gave 112.3 ps of PRBS7 jitter against
+   87.6 ps on transistors, 24.7 ps apart. The CTLE stages matched to 0.4 ps at their output, and the
+   error arose in la1: on transistors la1 takes the jitter from 102.7 ps at its input to 81.7 ps at
+   its output, and the one-pole model gave 106.3 ps. la1's output swings only about 100 mV and crosses
+   at 0.2 to 0.25 mV/ps, so 1 mV of error moves a crossing by 4 to 5 ps. Its AC response falls from
+   2.53 at 5 MHz to 2.24 at 200 MHz before its main pole. The inject pair's gates (the op-amp output
+   ctrl and vref) follow la1's output through their gate-drain capacitance, and an AC run with 1 nF
+   on both nodes took the shelf away (2.51 flat to 100 MHz). The model now carries the shelf as a
+   zero over a pole on la1's output, fitted with the band below 300 MHz weighted tenfold. The gap is
+   3.9 ps (91.5 ps against 87.6 ps).
+
+Limiter forms that fit AC better but cross worse
+   Giving la2 and the driver a zero and two poles lowered their AC fit error, but it raised their
+   one-stage jitter from 85.4 to 91.3 ps (la2) against 86.5 ps on transistors. Both stages are driven
+   into limiting, where a zero placed after the tanh shapes a clipped wave that the circuit never
+   makes. They keep one pole each.
+
+Model record short of the transient
+   The model's record ends on the last bit, at 235.156 ns for PRBS7, and eye.py refused it against
+   the eye bench's 235.2 ns stop. The model bench measures the model with the stop at its own record
+   end and the same lag window of 40 to 44 bits, so that both eyes compare the same 254 bits.
+
 Layout of the equalizer core
 ----------------------------
 
@@ -213,6 +243,40 @@ Fit weighting and phase unwrap
    target phase on the coarse fit grid produced a wrong target. The fit is weighted by 1/(Z0 + Za)
    with the phase at a quarter weight, and the phase is unwrapped on a 1 MHz grid. The worst loss
    error from 10 MHz to 2 GHz is 0.14 dB.
+
+Lumped ladder late at high frequencies
+   The first RLGC ladder had 332 plain LC sections a side (cut-off 3.90 GHz), each with four
+   skin-effect R-L cells and one dielectric R-C branch. It met every loss, dispersion and impedance
+   row of the ladder bench, but its phase delay at 1 GHz was 162 ps longer than the line's, and on the
+   eye at tt (source_vpp 0.2 V) it gave 118.8 ps of jitter against 87.6 ps on the bridged-T. The
+   phase of a lumped LC section grows as 2 asin(f/fc), not in proportion to f, so the lumping alone
+   delays 1 GHz by 0.32 ns over the full length. The fit cannot take this back, because a passive
+   cell lowers the inductance at high frequency only by adding far more resistance than the line
+   has. Each coil is now coupled to the next with k = 0.1. This puts -M in series with every shunt
+   arm, makes the phase of the chain linear up to the fourth order in frequency, and raises the
+   chain's own cut-off to 4.80 GHz (3.92 GHz as a lumped LC section), with no added unknowns. The
+   phase delay error is now -8 ps at 100 MHz and -40 ps at 1 GHz. Through an ideal equalizer, a
+   PRBS7 wave differs from the line's by 0.67 % RMS of its swing, against 3.78 % for the first
+   ladder and 0.72 % for the bridged-T (benches/ladder_fit.py). On the eye the ladder now differs
+   from the bridged-T by 3.1 ps of jitter and 1.0 mV of eye height at most, at tt, ss_cold and
+   ss_hot_bcs (runs/cable_comparison_2026-12-22.csv), so the eye rows stay on the bridged-T. A
+   ladder run takes 342 to 353 s against 93 to 94 s on the bridged-T (two runs at a time).
+
+Dielectric branch turned into a capacitor
+   With its corner free, the cascade fit drove the dielectric R-C branch's corner above 1e170 Hz,
+   so the branch became a plain capacitor and the skin cells carried the dielectric loss. Every
+   corner is now held between 0.1 MHz and 5 GHz, and the cascade fit moves only L, C and the skin
+   cells, so the dielectric branch keeps its own fit to w C tan_d.
+
+Inductance traded for capacitance
+   The first element fit scored the series and shunt errors together against the propagation
+   constant, which leaves the split between L and C free, and it returned 0.25 times the line's
+   inductance with 1.74 times its capacitance. The series and shunt elements are now scored each
+   against its own element of the line.
+
+Four skin cells short at 320 MHz
+   Once the coils were coupled, four skin cells a section gave 13.28 dB at 320 MHz, below the row's
+   13.35 dB. The ladder has five cells, which keeps every loss point within 0.09 dB of the line's.
 
 Benches
 -------
