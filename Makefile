@@ -6,8 +6,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: all generated layout layout-png eye prbs15 crossings pytest signoff test clean
+.PHONY: all generated layout layout-png eye prbs15 crossings jitter-map datasheet pytest signoff test clean
 
 all: generated layout
 
@@ -45,9 +47,10 @@ build/layout/eq_core.gds: layout/eq_core.tcl layout/add_extblock.py
 layout-png: build/layout/eq_core.gds layout/eq_core_png.py
 	$(KLAYOUT_PYTHON) layout/eq_core_png.py build/layout/eq_core.gds doc/eq_core_layout.png
 
-# eye at the typical corner, both source swings
+# eye at the typical corner, both source swings, drawn at 0.2 V (needs matplotlib)
 eye: generated
 	$(SIGNOFF) sim signoff/channel.toml eye --corner tt --at source_vpp=0.2,0.4
+	$(PYTHON) doc/plots.py eye --run build/signoff/channel.sim.eye/spec/eye/tt_source_vpp_0.2 --out build/eye_tt.png
 
 # PRBS15 piece with the longest runs, no row judges it
 prbs15: generated
@@ -60,6 +63,31 @@ crossings: generated layout
 	-$(SIGNOFF) run crossings/channel_crossings.toml
 	cp build/signoff/channel_crossings/spec/values.csv runs/crossings_$$(date +%Y-%m-%d).csv
 	@echo "crossings: wrote runs/crossings_$$(date +%Y-%m-%d).csv"
+
+# Every hf and mf code pair at the four corners, outside CI (about an hour on
+# 6 cores). A failing pair is a result, so the run's exit status is ignored and
+# sweeps/jitter_map.py records every pair, failures too, in runs/ and draws the
+# maps into doc/. Needs matplotlib.
+jitter-map: generated layout
+	rm -rf build/signoff/jitter_map
+	@start=$$(date +%s); \
+	$(SIGNOFF) run sweeps/jitter_map.toml -j $(JOBS) || true; \
+	wall=$$(( $$(date +%s) - start )); \
+	echo "jitter-map: signoff run took $$wall s on $(JOBS) cores"; \
+	$(PYTHON) sweeps/jitter_map.py --wall-s $$wall --cores $(JOBS)
+
+# Datasheet plots into doc/, outside CI. make datasheet needs matplotlib
+# (python3 -m pip install matplotlib). A missed row still gives a curve, so the
+# runs' exit status is ignored and doc/plots.py fails on any missing input. The
+# old run folders are removed first, so that a run that stops early leaves
+# nothing to plot. The jitter maps come from make jitter-map.
+datasheet: generated layout
+	rm -rf build/signoff/channel.sim.eye build/signoff/channel.sim.ctle_ac build/signoff/channel.sim.offset build/signoff/channel.sim.model
+	-$(SIGNOFF) sim signoff/channel.toml eye --corner tt,ss_cold,ss_hot_bcs --at source_vpp=0.2 -j 2
+	-$(SIGNOFF) sim signoff/channel.toml ctle_ac --corner tt --at hf_code=$(CODES) --at mf_code=$(CODES) -j 2
+	-$(SIGNOFF) sim signoff/channel.toml offset --corner tt --samples 30 --at hf_code=0 --at mf_code=0 -j 2
+	-$(SIGNOFF) sim signoff/channel.toml model --corner tt
+	$(PYTHON) doc/plots.py
 
 pytest:
 	$(PYTHON) -m pytest -v tests

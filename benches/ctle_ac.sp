@@ -69,6 +69,9 @@ let mf_db = db((v(eqp)-v(eqn))/(v(xeq.midp)-v(xeq.midn)))
 let core_db = db((v(eqp)-v(eqn))/(v(inp)-v(inn)))
 let fmhz = real(frequency)/1e6
 
+* write the core response for the datasheet
+wrdata ctle_response.txt core_db
+
 * measure at fixed frequencies
 meas ac eq_lo find eq_db at=1e6
 meas ac eq_hi find eq_db at=640e6
