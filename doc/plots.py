@@ -201,8 +201,8 @@ def eye_runs(run, corners, source_vpp, doc):
 
 
 def model_folder(run):
-    if not os.path.isdir(run):
-        raise PlotError(f"{shown(run)}: not found, the model bench has not run (signoff sim {CONFIG} model --corner tt)")
+    if not os.path.isdir(os.path.join(run, "spec", "model")):
+        raise PlotError(f"{shown(run)}: holds no model run, the model bench has not run (signoff sim {CONFIG} model --corner tt)")
     return run_folder(run, "model", "tt")
 
 
