@@ -165,7 +165,7 @@ def failure(run, folder, reason):
     post = os.path.join(folder, "post.log")
     if os.path.isfile(post):
         with open(post) as handle:
-            errors = [line.strip() for line in handle if "error" in line.lower()]
+            errors = [line.strip() for line in handle if "error:" in line.lower()]
         if errors:
             return f"failed: {errors[-1]}"
         return f"failed: gave no value, see {os.path.relpath(post, run)}"

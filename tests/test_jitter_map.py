@@ -127,3 +127,13 @@ def test_lost_best_phase_height_fails(tmp_path, run_copy):
     post = run_copy / "spec" / "eye" / "tt_hf_code_3_mf_code_4_source_vpp_0.2" / "post.log"
     post.write_text(post.read_text().replace("eye_height_best_mv", "eye_height_other_mv"))
     assert run_map(str(run_copy), tmp_path) == 1
+
+
+def test_pair_left_out_of_values_is_failed(tmp_path, run_copy):
+    path = run_copy / "spec" / "values.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if "tt hf_code=3 mf_code=4 " not in line))
+    assert run_map(str(run_copy), tmp_path) == 0
+    line = read_table(tmp_path)[0]
+    assert line["status"] == "failed: gave no value, see spec/eye/tt_hf_code_3_mf_code_4_source_vpp_0.2/post.log"
+    assert line["jitter_pp_ps"] == ""
