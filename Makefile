@@ -64,8 +64,8 @@ crossings: generated layout
 	cp build/signoff/channel_crossings/spec/values.csv runs/crossings_$$(date +%Y-%m-%d).csv
 	@echo "crossings: wrote runs/crossings_$$(date +%Y-%m-%d).csv"
 
-# Every hf and mf code pair at the four corners, outside CI (about an hour on
-# 6 cores). A failing pair is a result, so the run's exit status is ignored and
+# Every hf and mf code pair at the four corners, outside CI (81 min on 6
+# cores). A failing pair is a result, so the run's exit status is ignored and
 # sweeps/jitter_map.py records every pair, failures too, in runs/ and draws the
 # maps into doc/. Needs matplotlib.
 jitter-map: generated layout

@@ -268,7 +268,7 @@ def format_cell(value):
     return value
 
 
-def write_run(path, run, report, table, wall_s, cores):
+def write_run(path, run, report, table, wall_s, cores, note=None):
     verdict = report.get("verdict", "not given")
     spec_s = report.get("checks", {}).get("spec", {}).get("seconds")
     failed = sum(line["status"] != "ok" for line in table)
@@ -282,6 +282,8 @@ def write_run(path, run, report, table, wall_s, cores):
         f"pairs_failed = {failed}",
         f"source = {SOURCE}",
     ]
+    if note:
+        lines.append(f"note = {note}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -310,6 +312,7 @@ def main(argv=None):
     parser.add_argument("--config", default=os.path.join(ROOT, "sweeps", "jitter_map.toml"))
     parser.add_argument("--wall-s", type=float, help="wall time of the run in seconds")
     parser.add_argument("--cores", type=int, help="cores the run was given")
+    parser.add_argument("--note", help="a line on how the run was made, for the run record")
     parser.add_argument("--runs", default=os.path.join(ROOT, "runs"), help="folder for the CSV")
     parser.add_argument("--doc", default=os.path.join(ROOT, "doc"), help="folder for the heat maps")
     parser.add_argument("--date", default=datetime.date.today().isoformat())
@@ -330,7 +333,7 @@ def main(argv=None):
     write_table(table_path, table)
     print(f"jitter_map: wrote {table_path}")
     run_path = os.path.join(args.runs, f"{name}_run.txt")
-    write_run(run_path, shown(args.run), report, table, args.wall_s, args.cores)
+    write_run(run_path, shown(args.run), report, table, args.wall_s, args.cores, args.note)
     print(f"jitter_map: wrote {run_path}")
 
     print_best(table, config)
