@@ -177,9 +177,10 @@ after a fix name the run that gave them.
      - The bench cable is six bridged-T sections a side around one lossless line, not the RLGC ladder
        that the specification names.
      - low
-     - Not fixed yet. The ladder, its rows and its comparison with the bridged-T on the eye are the
-       next step of the plan.
-     - signoff/pending (cable_ladder).
+     - A full-length RLGC ladder of 334 sections a side (benches/cable_ladder.sp) with rows of its
+       own. On the eye it stays within 3.1 ps of jitter and 1.0 mV of eye height of the bridged-T at
+       tt, ss_cold and ss_hot_bcs, so the eye rows stay on the bridged-T (finding 27).
+     - Rows ladder_loss to ladder_cutoff. runs/cable_comparison_2026-12-22.csv.
    * - 20
      - At an input common mode of 0.75 V at ss_cold, the ctle_hf tails keep 153 mV (278 mV at
        0.9 V).
@@ -220,3 +221,64 @@ after a fix name the run that gave them.
      - None. The 5 MHz is a target of the plan, not a row, and the op-amp's phase margin and the
        loop's rows hold there.
      - Row opamp_pm at corner ff_hot_wcs. The crossings run.
+
+Review of the model, the ladder cable and the jitter map
+--------------------------------------------------------
+
+Findings 26 to 30 were met while the channel model, the RLGC ladder and the jitter map were built.
+Each names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - la1's gain falls by about a tenth between 5 and 200 MHz (2.53 to 2.24 at tt), because the
+       inject pair's gates, the op-amp output and vref, follow la1's output through their gate-drain
+       capacitance. The shelf equalizes a little: on transistors la1 takes the PRBS7 jitter from
+       102.7 ps at its input to 81.7 ps at its output. A model without it missed the transistors by
+       24.7 ps.
+     - medium
+     - The model carries the shelf as a zero over a pole on la1's output, and agrees within 3.9 ps
+       at tt (model bench). The circuit keeps the shelf, since every row holds with it and the jitter
+       map was made with it. It is a property of the op-amp's output impedance and of vref's, so a
+       change to either moves la1's response and must be followed by the model bench and the map.
+     - Rows model_agreement and model_jitter. doc/design_notes.rst (la1's shelf left out).
+   * - 27
+     - A ladder of 332 plain LC sections a side met every loss, dispersion and impedance row, but its
+       phase delay at 1 GHz was 162 ps longer than the line's, and at tt it gave 118.8 ps of jitter
+       against 87.6 ps on the bridged-T.
+     - medium
+     - Each coil is coupled to the next with k = 0.1, which makes the chain's phase linear to the
+       fourth order. The ladder now differs from the bridged-T by 3.1 ps of jitter and 1.0 mV of eye
+       height at most.
+     - runs/cable_comparison_2026-12-22.csv (tt, ss_cold, ss_hot_bcs).
+   * - 28
+     - The model's PRBS15 jitter over a whole period at tt is 223.1 ps, against the specification's
+       stretch of 130 ps. The transistors give 212.9 ps on a 600-bit piece of PRBS15 with its
+       longest runs, so the model is not the cause: the channel's low-frequency ISI after runs of 14
+       and 15 bits is.
+     - low
+     - None. The row is a stretch and gates nothing. Codes chosen for PRBS15 would trade PRBS7
+       jitter against it, and PRBS7 is what the binding rows judge.
+     - Row model_prbs15_jitter (printed). runs/eye_robustness_2026-12-22.csv.
+   * - 29
+     - The jitter map was run from a copy of its configuration in which no row was binding, so its
+       verdict is FAIL for want of a binding row, not for a pair.
+     - low
+     - None needed for the figures, which are the same. The configuration now holds map_bit_errors
+       binding, and the run record says which copy was run.
+     - runs/jitter_map_2026-12-22_run.txt.
+   * - 30
+     - The map confirms the codes chosen on the neighbourhood runs at all four corners of the
+       specification, but it covers neither ss_hot_bcs nor ff_hot_wcs, whose codes come from
+       runs/code_neighbourhood_2026-12-22.csv alone.
+     - low
+     - None. The specification asks for the map at its corners, and both project corners meet every
+       row with a 3 x 3 neighbourhood around their codes.
+     - runs/code_neighbourhood_2026-12-22.csv. The eye rows at both project corners.

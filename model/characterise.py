@@ -80,9 +80,9 @@ def inline(path, given, seen=()):
     return lines
 
 
-def deck_body(path, given):
+def deck_body(path, given, title=True):
     # the deck without its title, defaults and .end
-    lines = inline(path, given)[1:]
+    lines = inline(path, given)[1 if title else 0:]
     return [line for line in lines
             if not re.match(r"(?i)\s*\.(param\s+(corner_index|source_vpp)\s*=|end\s*$)", line)]
 
@@ -119,8 +119,16 @@ class Corner:
 
 
 def setup_body(corner):
-    # eye netlist without its pattern
-    return deck_body("benches/eye_setup.sp", corner.given)
+    # The eye deck's netlist and cable, without its pattern, so that the model
+    # sees the cable that the eye rows use.
+    lines = []
+    for line in (ROOT / EYE_DECK).read_text().splitlines():
+        match = re.match(r"(?i)\s*\.include\s+\"?([^\"\s]+)\"?", line)
+        if match and not match[1].endswith(".inc"):
+            lines += deck_body(match[1], corner.given, title=False)
+    if not any(re.match(r"(?i)x\S*\s.*\scable\S*\s*$", line) for line in lines):
+        raise BenchError(f"{EYE_DECK} includes no cable instance")
+    return lines
 
 
 # A singular matrix that gmin stepping then clears is routine in the operating point; these are not.
