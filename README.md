@@ -46,7 +46,9 @@ worse figure is shown.
 | Jitter with a 2 mV op-amp offset, filter settled with data | at most 200 ps | 102.0 ps |
 | Jitter over 10 mismatch samples, filter settled with data | at most 200 ps | 87.2 to 102.3 ps |
 | Eye height over the same 10 samples | at least 150 mV | 320.9 to 347.3 mV |
-| Model jitter against transistors | within 20 ps | pending, the model is not written |
+| Model jitter against transistors (model and extracted core) | within 20 ps | 3.9 ps (91.5 against 87.6 ps) |
+| Model jitter, PRBS7 (row of the project's own) | at most 200 ps | 91.5 ps |
+| Model jitter over a whole PRBS15 period (stretch, gates nothing) | at most 130 ps | 223.1 ps, unmet |
 
 signoff/eq_core.toml signs the drawn core off alone (SIGNOFF PASS in the same CI run): DRC finds
 nothing, LVS matches, the extracted wiring holds 548 fF, and the boost at codes 7/7 is 23.00 to
@@ -90,12 +92,12 @@ at tt (each branch includes its switch).
 | hf (ohm) | 67 | 77 | 91 | 111 | 143 | 200 | 333 | 1000 |
 | mf (ohm) | 708 | 773 | 850 | 944 | 1063 | 1214 | 1417 | 1700 |
 
-The eye benches run at the codes below. Each pair was found by a local search on the extracted core at
-source_vpp 0.2 V and is the lowest jitter of its 3 x 3 neighbourhood, and every pair one code away in hf
-or in mf stays below 155 ps (runs/code_neighbourhood_2026-12-22.csv, each line one
-`signoff sim signoff/channel.toml eye --corner C --at source_vpp=0.2 --at hf_code=H --at mf_code=M` on
-commit 7d4af38). The full 8 x 8 map at each corner is not made yet. Code 7/7 over-equalizes the cable at
-every corner.
+The eye benches run at the codes below. At tt, ss_cold, ss_hot and ff_cold each pair is the least
+jitter of the full 8 x 8 jitter map on transistors with the extracted core (`make jitter-map`,
+runs/jitter_map_2026-12-22.csv, on commit 2beba5d, with no bit error at any of the 256 pairs). The
+codes of ss_hot_bcs and ff_hot_wcs come from a 3 x 3 neighbourhood run
+(runs/code_neighbourhood_2026-12-22.csv). Every pair one code away stays below 155 ps. Code 7/7
+over-equalizes the cable at every corner. doc/datasheet.rst gives each pair's neighbours and the maps.
 
 | Corner | Process, vdd, temperature, passives | hf | mf |
 |---|---|---|---|
@@ -159,6 +161,8 @@ You need these tools of the machine, which no package registry serves:
 | `make eye` | Runs the eye bench at tt at both source swings and prints its figures |
 | `make crossings` | Runs each block's shortest bench at six crossings of the specification's ranges and writes runs/crossings_DATE.csv, failures too (about 5 min on 8 cores) |
 | `make cable-compare` | Runs the eye bench on the bridged-T cable and on the RLGC ladder at tt, ss_cold and ss_hot_bcs and writes runs/cable_comparison_DATE.csv, outside CI |
+| `make jitter-map` | Runs the eye bench at every hf and mf pair at tt, ss_cold, ss_hot and ff_cold on transistors and writes runs/jitter_map_DATE.csv and doc/jitter_map_CORNER.png, outside CI (81 min with six runs at a time) |
+| `make datasheet` | Redraws the plots of doc/datasheet.rst from runs it makes, outside CI; needs matplotlib |
 | `make prbs15` | Runs the eye bench on a 600-bit piece of PRBS15 at ss_cold and tt, a robustness run that no row judges |
 | `make test` | Runs the tests of the eye measurement, the patterns, the loop-opening generator, the model, the ladder cable and the cable comparison, draws the layout, then `signoff run` on every configuration, timed, then prints signoff/pending |
 | `bash .ci/run` | Installs what the checks use and runs `make test` |
@@ -178,7 +182,7 @@ output would drive them (benches/code_pins.sp).
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet: the model and its agreement row, the second
-circuit fault, the jitter map, the bench cable as an RLGC ladder, and the datasheet.
+signoff/pending lists what is not met or not built yet. The stretch row model_prbs15_jitter is printed
+unmet (223.1 ps against 130 ps) and gates nothing.
 doc/design_review.rst holds the reviews of the plan and of the first landing, and doc/design_notes.rst
 the failures met in the design.
