@@ -199,7 +199,7 @@ Results
 
 Every row runs on transistors with the equalizer core extracted from its layout (capacitance only) and
 the other blocks as schematics with junction areas and estimated wire loads. The model rows come from
-the real-number model, fitted at tt by the model bench. The figures come from CIRUN. Where a row runs
+the real-number model, fitted at tt by the model bench. The figures come from the ``signoff run signoff/channel.toml`` that .ci/run made on a clean clone of commit 1dc3448 on 2026-12-22 (SIGNOFF PASS). Where a row runs
 at both source swings or at several codes, the worse figure is shown.
 
 .. list-table::
@@ -427,7 +427,10 @@ corner from its own runs of the channel with the extracted core: a pulse respons
 from the eye bench's source, cable and termination, each stage's AC response, a slow ramp for the
 limiters' clip levels, and the closed loop's low cut-off. It then runs the model over PRBS7 and a
 whole PRBS15 period in Verilator, runs the transistor eye deck itself, and measures both with
-benches/eye.py. At tt the model gives 91.5 ps and 307.8 mV against 87.6 ps and 330.4 mV on transistors.
+benches/eye.py. At tt the model gives 91.5 ps and 307.8 mV against 87.6 ps and 330.4 mV on transistors
+(the model bench of the same CI run, and of ``make datasheet`` on 02b161a for the plot below). The
+planted fault tests/faults/la_stage_pair_length.patch, which draws the limiting pairs at 1.3 um,
+moves the model's jitter to 748.6 ps, and the row model_jitter catches it.
 
 .. image:: model_eye.png
 
@@ -443,7 +446,8 @@ The eye rows run on six constant-resistance bridged-T sections a side around one
 to the full-length line and with 25 ns of pure delay removed. The specification's passive RLGC ladder
 of the full 6 m is benches/cable_ladder.sp: 334 sections a side, each with five skin-effect R-L cells
 and one dielectric R-C branch, each coil coupled to the next with k = 0.1, and a section cut-off of
-3.92 GHz. Both forms are held to the line by rows of their own.
+3.92 GHz. Both forms are held to the line by rows of their own, whose figures below come from the
+same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -455,31 +459,31 @@ and one dielectric R-C branch, each coil coupled to the next with k = 0.1, and a
      - Ladder
    * - Loss at 10 MHz (dB)
      - 2.36
-     - CABLE10
+     - 2.40
      - 2.41
    * - Loss at 100 MHz (dB)
      - 7.50
-     - CABLE100
+     - 7.54
      - 7.42
    * - Loss at 320 MHz (dB)
      - 13.65
-     - CABLE320
+     - 13.66
      - 13.64
    * - Loss at 640 MHz (dB)
      - 19.67
-     - CABLE640
+     - 19.70
      - 19.62
    * - Loss at 1 GHz (dB)
      - 25.0
-     - CABLE1G
+     - 25.02
      - 25.04
    * - Phase delay at 100 MHz less that at 640 MHz (ns)
      - 0.793
-     - CABLEDISP
+     - 0.844
      - 0.816
    * - Input impedance of one side at 100 MHz (ohm)
      - 52.3
-     - CABLEZIN
+     - 51.4
      - 52.41
 
 On the eye the two cables differ by at most 3.1 ps of jitter and 1.0 mV of eye height at tt, ss_cold

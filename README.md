@@ -24,9 +24,9 @@ without peaking inductors or a retiming phase shifter, and with 1.2 V sg13_lv MO
 
 Every row runs with the equalizer core extracted from its layout (capacitance only) and the other
 blocks as schematics with junction areas and estimated wire loads. The figures come from the
-`signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit bfe3376 on
-2026-12-22. Where a row runs at both source swings (source_vpp 0.2 V and 0.4 V) or several codes, the
-worse figure is shown.
+`signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit 1dc3448 on
+2026-12-22, which gave SIGNOFF PASS. Where a row runs at both source swings (source_vpp 0.2 V and
+0.4 V) or several codes, the worse figure is shown.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
@@ -52,8 +52,10 @@ worse figure is shown.
 
 signoff/eq_core.toml signs the drawn core off alone (SIGNOFF PASS in the same CI run): DRC finds
 nothing, LVS matches, the extracted wiring holds 548 fF, and the boost at codes 7/7 is 23.00 to
-24.40 dB over tt, ss_cold, ss_hot and ff_cold. The same CI run took 605 s, of which the channel's
-configuration took 588 s and the core's 10 s.
+24.40 dB over tt, ss_cold, ss_hot and ff_cold. The same CI run took 875 s, of which the channel's
+configuration took 815 s (131 s of it the two planted faults) and the core's 11 s. Both planted
+circuit faults were caught: the small mf capacitor by ctle_boost (12.05 dB at ss_hot_bcs) and the
+1.3 um limiting pairs by model_jitter (748.6 ps).
 
 The jitter rows are deterministic jitter over every crossing of the compared record. The random
 jitter is an estimate, the RMS output noise from .noise at the no-signal point divided by the mean
@@ -61,7 +63,14 @@ crossing slope, because ngspice's devices are silent in transient. The eye heigh
 slicing phase, midway between the mean crossings.
 
 The bench cable is held to the full-length line at 10 MHz to 1 GHz by rows of the project's own, with
-25.02 dB of loss at 1 GHz (limit 24.5 to 25.5 dB).
+25.02 dB of loss at 1 GHz (limit 24.5 to 25.5 dB). The specification's RLGC ladder of the full 6 m
+(benches/cable_ladder.sp, 334 sections a side) has rows of its own too, with 25.04 dB at 1 GHz. On the
+eye it stays within 3.1 ps and 1.0 mV of the bridged-T at tt, ss_cold and ss_hot_bcs (`make
+cable-compare`, runs/cable_comparison_2026-12-22.csv), so the eye rows run on the faster bridged-T.
+
+The model bench fits the real-number model at tt from its own runs of the channel, then runs the
+model and the transistor eye deck and measures both with benches/eye.py. doc/datasheet.rst is the
+user guide, with the codes per corner, every figure and the plots.
 
 Each block's shortest bench also ran once at six crossings of the specification's ranges (`make
 crossings`, runs/crossings_2026-12-22.csv): every row holds there, with at worst 153.0 ps of jitter
