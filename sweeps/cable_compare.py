@@ -3,15 +3,14 @@
 import argparse
 import csv
 import datetime
-import math
 import os
 import sys
-import tomllib
+
+from signoff_files import load_config, value_lines
 
 CABLES = {"eye": "bridged-T", "eye_ladder": "ladder"}
 REFERENCE = "bridged-T"
 FIGURES = ["bit_errors", "jitter_pp_ps", "eye_height_mv"]
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 COLUMNS = ["corner", "cable", "bit_errors", "jitter_pp_ps", "eye_height_mv", "jitter_change_ps",
            "eye_height_change_mv", "within_limits", "run_wall_s", "run"]
 JITTER_LIMIT_PS = 10.0
@@ -23,11 +22,7 @@ class CompareError(Exception):
 
 
 def read_config(path):
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CompareError(f"{path}: {error}") from None
+    config = load_config(path, CompareError)
 
     # map each row to its cable and figure
     rows = {}
@@ -46,32 +41,14 @@ def read_config(path):
 
 
 def read_values(path, rows):
-    if not os.path.isfile(path):
-        raise CompareError(f"{path}: not found, the run wrote no values")
     figures = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != VALUES_HEADER:
-            raise CompareError(f"{path}: header {header} is not {VALUES_HEADER}")
-        for number, line in enumerate(reader, 2):
-            if len(line) != len(VALUES_HEADER):
-                raise CompareError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields, got {len(line)}")
-            row, where, value = line[:3]
-            if row not in rows:
-                raise CompareError(f"{path}:{number}: row {row!r} is not one of the comparison's rows")
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise CompareError(f"{path}:{number}: not a number: {value!r}") from None
-            if not math.isfinite(number_value):
-                raise CompareError(f"{path}:{number}: value is not finite")
-            corner = where.split()[0]
-            cable, figure = rows[row]
-            place = figures.setdefault((corner, cable), {})
-            if figure in place:
-                raise CompareError(f"{path}:{number}: second value of {row} at {where}")
-            place[figure] = number_value
+    for number, row, where, value in value_lines(path, rows, "the comparison's", CompareError):
+        corner = where.split()[0]
+        cable, figure = rows[row]
+        place = figures.setdefault((corner, cable), {})
+        if figure in place:
+            raise CompareError(f"{path}:{number}: second value of {row} at {where}")
+        place[figure] = value
     return figures
 
 

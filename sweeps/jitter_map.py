@@ -4,17 +4,16 @@ import argparse
 import csv
 import datetime
 import json
-import math
 import os
 import re
 import sys
-import tomllib
+
+from signoff_files import load_config, value_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = "extracted core, transistors"
 COLUMNS = ["corner", "hf_code", "mf_code", "bit_errors", "jitter_pp_ps", "eye_height_mv",
            "eye_height_best_mv", "status", "source"]
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 BENCH = "eye"
 FIGURES = ["bit_errors", "jitter_pp_ps", "eye_height_mv"]
 NO_VALUE = re.compile(r"gave no value: at ([^,]+), (.+); see (\S+)$")
@@ -26,11 +25,7 @@ class MapError(Exception):
 
 
 def read_config(path):
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MapError(f"{path}: {error}") from None
+    config = load_config(path, MapError)
 
     corners = [corner["name"] for corner in config.get("corner", [])]
     if not corners:
@@ -82,31 +77,13 @@ def parse_where(text):
 
 
 def read_values(path, rows):
-    if not os.path.isfile(path):
-        raise MapError(f"{path}: not found, the run wrote no values")
     figures = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != VALUES_HEADER:
-            raise MapError(f"{path}: header {header} is not {VALUES_HEADER}")
-        for number, line in enumerate(reader, 2):
-            if len(line) != len(VALUES_HEADER):
-                raise MapError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields, got {len(line)}")
-            row, where, value = line[:3]
-            if row not in rows:
-                raise MapError(f"{path}:{number}: row {row!r} is not one of the map's rows")
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise MapError(f"{path}:{number}: not a number: {value!r}") from None
-            if not math.isfinite(number_value):
-                raise MapError(f"{path}:{number}: value is not finite")
-            key = parse_where(where)
-            figure = rows[row]
-            if figure in figures.setdefault(key, {}):
-                raise MapError(f"{path}:{number}: second value of {row} at {where}")
-            figures[key][figure] = number_value
+    for number, row, where, value in value_lines(path, rows, "the map's", MapError):
+        key = parse_where(where)
+        figure = rows[row]
+        if figure in figures.setdefault(key, {}):
+            raise MapError(f"{path}:{number}: second value of {row} at {where}")
+        figures[key][figure] = value
     if not figures:
         raise MapError(f"{path}: holds no values")
     return figures

@@ -10,6 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(ROOT, "sweeps"))
 import cable_compare  # noqa: E402
+import signoff_files  # noqa: E402
 
 CONFIG = os.path.join(ROOT, "sweeps", "cable_compare.toml")
 VALUES = [
@@ -48,7 +49,7 @@ def write_run(root, values, corners=("tt", "ss_cold", "ss_hot_bcs"), skip=None):
     spec.mkdir(parents=True)
     with open(spec / "values.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(cable_compare.VALUES_HEADER)
+        writer.writerow(signoff_files.VALUES_HEADER)
         for corner in corners:
             for row, bench, _, value in values:
                 if (row, corner) != skip:
