@@ -12,7 +12,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import eye  # noqa: E402
 import prbs  # noqa: E402
 
 UI = prbs.UI_PS * 1e-12
