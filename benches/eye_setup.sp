@@ -2,15 +2,18 @@
 * Each eye deck includes one cable file as well (eye_cable.sp or eye_cable_ladder.sp).
 
 * codes chosen per corner (corner_index): tt 0, ss_cold 1, ss_hot 2, ff_cold 3,
-* ss_hot_bcs 4, ff_hot_wcs 5. The crossings outside CI (6 to 11) take the codes
-* of the corner nearest them: ss_cold for both slow cold ones, ff_cold for fast
-* with bcs, ss_hot_bcs for slow hot with bcs, ff_hot_wcs for fast with wcs.
-.param hf_code={corner_index == 0 ? 4 : corner_index == 1 ? 4 : corner_index == 2 ? 5 : corner_index == 3 ? 3
-+ : corner_index == 4 ? 5 : corner_index == 5 ? 5 : corner_index == 6 ? 4 : corner_index == 7 ? 3
-+ : corner_index == 8 ? 5 : corner_index == 9 ? 4 : 5}
-.param mf_code={corner_index == 0 ? 4 : corner_index == 1 ? 3 : corner_index == 2 ? 3 : corner_index == 3 ? 5
-+ : corner_index == 4 ? 5 : corner_index == 5 ? 3 : corner_index == 6 ? 3 : corner_index == 7 ? 5
-+ : corner_index == 8 ? 5 : corner_index == 9 ? 3 : 3}
+* ss_hot_bcs 4, ff_hot_wcs 5, ff_hot 12. The crossings outside CI (6 to 11) take the
+* codes of the corner nearest them: ss_cold for both slow cold ones, ss_hot_bcs for
+* slow hot with bcs, ff_hot for fast hot with bcs, ff_hot_wcs for fast hot with wcs,
+* and ff_cold for fast cold with wcs.
+.param hf_code={corner_index == 0 ? 4 : corner_index == 1 ? 4 : corner_index == 2 ? 4 : corner_index == 3 ? 5
++ : corner_index == 4 ? 5 : corner_index == 5 ? 4 : corner_index == 6 ? 4
++ : corner_index == 7 ? 5 : corner_index == 8 ? 5 : corner_index == 9 ? 4
++ : corner_index == 10 ? 4 : corner_index == 11 ? 5 : 5}
+.param mf_code={corner_index == 0 ? 5 : corner_index == 1 ? 4 : corner_index == 2 ? 3 : corner_index == 3 ? 5
++ : corner_index == 4 ? 4 : corner_index == 5 ? 3 : corner_index == 6 ? 4
++ : corner_index == 7 ? 4 : corner_index == 8 ? 4 : corner_index == 9 ? 4
++ : corner_index == 10 ? 3 : corner_index == 11 ? 5 : 4}
 .param swing={source_vpp}
 
 .include circuits/eq_core.sp
@@ -24,9 +27,10 @@ Ibias vdd ibias 100u
 * equalizer codes
 .include benches/code_pins.sp
 
-* source, 100 ohm differential at 0.9 V common mode
-Ep srcp_int 0 value={0.9 + swing/4*v(pattern)}
-En srcn_int 0 value={0.9 - swing/4*v(pattern)}
+* source, 100 ohm differential at the line common mode
+.param source_cm=0.9
+Ep srcp_int 0 value={source_cm + swing/4*v(pattern)}
+En srcn_int 0 value={source_cm - swing/4*v(pattern)}
 Rsp srcp_int srcp 50
 Rsn srcn_int srcn 50
 
