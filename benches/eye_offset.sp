@@ -12,9 +12,11 @@ Eye with the op-amp offset, filter settled with data running
 .param filter_ohm=1.2meg
 Ivos xdut.xfilt.inm 0 {opamp_vos_mv*1m/filter_ohm}
 
-* Start the integrator from a chosen state, its summing nodes balanced.
-.param ctrl_ic=0.9 sum_ic=1.0
-.ic v(xdut.ctrl)={ctrl_ic} v(xdut.xfilt.inm)={sum_ic} v(xdut.xfilt.inp)={sum_ic}
+* Start the integrator from a chosen state, its summing nodes balanced. The state
+* is the no-signal point plus a step, because a vector substituted into alterparam
+* keeps six digits, which is 1 uV of state.
+.param ctrl_base=0.9 ctrl_step=0 sum_ic=1.0
+.ic v(xdut.ctrl)={ctrl_base+ctrl_step} v(xdut.xfilt.inm)={sum_ic} v(xdut.xfilt.inp)={sum_ic}
 
 .control
 * find the no-signal point
@@ -26,42 +28,52 @@ set ctrl_dc = "$&v(xdut.ctrl)"
 set sum_dc = "$&v(xdut.xfilt.inp)"
 set target = "$&offset"
 
-* estimate output noise there
-noise v(outp,outn) Vpattern dec 10 1k 10g
-setplot noise2
-wrdata eye_noise.txt onoise_total
+* Every transient steps at most 20 ps, which gives the figures of a 5 ps step
+* within 0.25 ps and 0.15 mV in a third of the time. The means over the pattern
+* period come from integ, which interpolates the ends of its window, because avg
+* ends its window on a time point and at this step moves the mean by tens of uV.
+save v(outp) v(outn)
 
-* Take the output mean over one pattern period at two integrator states, 2 mV apart.
-save v(outp) v(outn) v(xdut.ctrl)
-alterparam ctrl_ic=$ctrl_dc
+* take the output mean at the no-signal state
+alterparam ctrl_base=$ctrl_dc
 alterparam sum_ic=$sum_dc
 reset
-tran 5p 110n 0 5p
+tran 20p 107.3n 0 20p
 let vd = v(outp) - v(outn)
-meas tran mean_a avg vd from=8n to=107.2n
+meas tran area_a integ vd from=8n to=107.2n
+let mean_a = area_a/99.2n
+echo "mean_a = $&mean_a"
 set mean_a = "$&mean_a"
-let state_b = $ctrl_dc + 2m
-alterparam ctrl_ic=$&state_b
+
+* take it again 2 mV towards the settled state
+set step_b = 2m
+if $target < $mean_a
+  set step_b = -2m
+end
+alterparam ctrl_step=$step_b
 reset
-tran 5p 110n 0 5p
+tran 20p 107.3n 0 20p
 let vd = v(outp) - v(outn)
-meas tran mean_b avg vd from=8n to=107.2n
+meas tran area_b integ vd from=8n to=107.2n
+let mean_b = area_b/99.2n
+echo "mean_b = $&mean_b"
 
 * Set the state at which the mean with data equals the no-signal offset, as the loop would.
-let slope = (mean_b - $mean_a)/2m
-let settled = $ctrl_dc + ($target - $mean_a)/slope
-let settle_shift = 1000*(settled - $ctrl_dc)
+let shift = ($target - $mean_a)*$step_b/(mean_b - $mean_a)
+let settle_shift = 1000*shift
 echo "settle_shift_mv = $&settle_shift"
-alterparam ctrl_ic=$&settled
+alterparam ctrl_step=$&shift
 reset
-tran 5p 235.2n 0 5p
+tran 20p 235.2n 0 20p
 let vdiff = v(outp) - v(outn)
 * Write the times in full, because a step that ends just short of a source corner
 * leaves points 1e-20 s apart, which 11 digits print as one.
 set numdgt=16
 wrdata eye_wave.txt vdiff
 unset numdgt
-meas tran mean_c avg vdiff from=8n to=107.2n
+meas tran area_c integ vdiff from=8n to=107.2n
+let mean_c = area_c/99.2n
+echo "mean_c = $&mean_c"
 let error = 1000*(mean_c - $target)
 echo "settled_mean_error_mv = $&error"
 .endc

@@ -349,3 +349,91 @@ Eye transient stopped at a source corner on a code pin
    logic output would drive it, the piece finishes at both corners, and the PRBS7 eye at tt gives the
    same 87.62 ps and 330.4 mV as before. benches/code_pins.sp holds the resistors. Every run is in
    runs/eye_robustness_2026-12-22.csv.
+
+Offset eye at twice the cost of the eye
+   The eye_offset bench finds the operating point, runs two transients of one pattern period from two
+   integrator states to find the state at which the mean output with data equals the no-signal
+   offset, and then runs the 235.2 ns eye from that state. With a 5 ps maximum step a run took 191 s
+   of CPU with the op-amp offset and about 234 s with mismatch, against 99 s for the eye bench at tt.
+   Its twelve runs (two op-amp offsets and ten samples) came to about 2700 s of the 4600 CPU-seconds
+   that the single runs of CI add up to, each timed alone (`signoff sim signoff/channel.toml BENCH
+   --corner tt`).
+
+   Every transient of the channel is held by its maximum step, not by its truncation error: 110 ns
+   take 22,402 time points at 5 ps. The bench now steps at most 20 ps. At that step meas avg moved
+   the mean of the first transient by 53 uV, because it ends its window on a time point and not at
+   107.2 ns, and the eye then started 53 uV off the no-signal offset although the bench printed an
+   error of 0.2 uV. The means now come from meas integ, which interpolates both ends of its window.
+   The second transient now steps 2 mV towards the settled state, so that the state is mostly
+   interpolated, and the state reaches alterparam as a step from the no-signal point, because a
+   vector substituted into a command keeps only six digits (1 uV of state). The .noise analysis is
+   gone, because no row reads this bench's random jitter, and eye.py runs with --noise none.
+
+   The table compares both decks at tt (runs/eye_offset_step_2026-12-22.csv). The state error is the
+   mean of the written eye record over 8 to 107.2 ns, by the trapezoid rule with interpolated ends,
+   less the no-signal offset. It reads both decks alike. By it the old deck's states were 1.7 to
+   6.2 uV off, where its own avg printed 0.03 to 8.5 uV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at tt
+        - Jitter, 5 ps (ps)
+        - Jitter, 20 ps (ps)
+        - Eye height, 5 ps (mV)
+        - Eye height, 20 ps (mV)
+        - State error, 5 ps (uV)
+        - State error, 20 ps (uV)
+      * - No mismatch, no offset
+        - 87.22
+        - 87.05
+        - 330.34
+        - 330.20
+        - -1.83
+        - 0.09
+      * - Op-amp offset -2 mV
+        - 98.30
+        - 98.36
+        - 330.32
+        - 330.17
+        - -2.85
+        - 0.99
+      * - Op-amp offset 2 mV
+        - 102.05
+        - 101.84
+        - 330.10
+        - 329.96
+        - -1.86
+        - -0.33
+      * - Mismatch sample 1
+        - 87.20
+        - 87.00
+        - 347.35
+        - 347.21
+        - -1.73
+        - 0.23
+      * - Mismatch sample 2
+        - 94.34
+        - 94.21
+        - 332.87
+        - 332.73
+        - 6.21
+        - 0.52
+      * - Mismatch sample 3
+        - 88.08
+        - 87.92
+        - 328.28
+        - 328.13
+        - -2.24
+        - 0.24
+
+   Jitter moves by at most 0.21 ps and eye height by at most 0.15 mV, and no run has a bit error. A
+   run takes 60 to 67 s, and the nominal decks run side by side under the same load took 90 s
+   against 285 s. The twelve runs of CI now take about 780 s, against about 2700 s. At 40 ps the nominal run took 55 s but
+   moved the eye height by 0.48 mV, and at 10 ps it took 106 s, so the step stays at 20 ps.
+
+Model compiled twice
+   The model bench compiled the real-number model with Verilator once for the PRBS7 record and again
+   for the PRBS15 one, about 11 CPU-seconds each time. It now compiles once and runs the PRBS15
+   record with --no-compile. All 44 figures that it prints are unchanged (`signoff sim
+   signoff/channel.toml model --corner tt`, before and after).

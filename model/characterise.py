@@ -391,12 +391,12 @@ def measure(folder, wave, noise, extra):
     return figures
 
 
-def run_model(corner, pattern, wave):
+def run_model(corner, pattern, wave, *options):
     command = [sys.executable, str(ROOT / "model/run_model.py"),
                "--params", str(corner.folder / "model_params.txt"),
                "--pulse", str(corner.folder / "model_pulse.txt"),
                "--pattern", pattern, "--build", str(corner.folder / "model_build"),
-               "--out", str(corner.folder / wave)]
+               "--out", str(corner.folder / wave), *options]
     say(f"running the model on {pattern}")
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     (corner.folder / f"{wave}.log").write_text(done.stdout + done.stderr)
@@ -422,9 +422,9 @@ def main():
         write_params(corner.folder / "model_params.txt", params, corner)
         (corner.folder / "model_pulse.txt").write_text("\n".join(f"{value:.9g}" for value in pulse) + "\n")
 
-        # run the model
+        # run the model, compiled once for both patterns
         run_model(corner, "prbs7", "model_prbs7_wave.txt")
-        run_model(corner, "prbs15", "model_prbs15_wave.txt")
+        run_model(corner, "prbs15", "model_prbs15_wave.txt", "--no-compile")
 
         # measure both
         say("measuring the eyes")
