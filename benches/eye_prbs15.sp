@@ -14,9 +14,10 @@ wrdata eye_noise.txt onoise_total
 let noise_uv = onoise_total*1e6
 echo "out_noise_uv = $&noise_uv"
 
-* run the pattern
+* Run the pattern with steps of at most 20 ps, which gives the figures of a 5 ps
+* step within 0.4 ps and 0.6 mV in a third of the time (runs/eye_step_2026-12-22.csv).
 save v(outp) v(outn) v(xdut.ctrl) v(vdd) i(vdd)
-tran 5p 469.55n 0 5p
+tran 20p 469.55n 0 20p
 let vdiff = v(outp) - v(outn)
 * Write the times in full, because a step that ends just short of a source corner
 * leaves points 1e-20 s apart, which 11 digits print as one.

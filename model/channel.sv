@@ -42,7 +42,7 @@ module one_pole (
 endmodule
 
 
-// CTLE stage: gain * (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2))
+// CTLE stage: gain * (1 + s/wz) (1 + s/wz2) / ((1 + s/wp1) (1 + s/wp3) (1 + s/wp2))
 module ctle_stage (
   input  logic clk,
   input  logic rst,
@@ -50,18 +50,23 @@ module ctle_stage (
   input  real  zero_hz,
   input  real  pole1_hz,
   input  real  pole2_hz,
+  input  real  zero2_hz,
+  input  real  pole3_hz,
   input  real  dt,
   input  real  x,
   output real  y
 );
-  real direct, low, shaped;
+  real direct, low, shaped, shelved;
 
   // split the zero and first pole into a direct term and a low-pass
   assign direct = pole1_hz / zero_hz;
   one_pole first (.clk, .rst, .pole_hz(pole1_hz), .dt, .x, .y(low));
   assign shaped = gain * (direct * x + (1.0 - direct) * low);
 
-  one_pole second (.clk, .rst, .pole_hz(pole2_hz), .dt, .x(shaped), .y);
+  // second zero and pole, transparent where they are equal
+  zero_pole second_pair (.clk, .rst, .zero_hz(zero2_hz), .pole_hz(pole3_hz), .dt, .x(shaped), .y(shelved));
+
+  one_pole second (.clk, .rst, .pole_hz(pole2_hz), .dt, .x(shelved), .y);
 endmodule
 
 
@@ -142,8 +147,8 @@ module channel;
 
   // parameters
   real ui_s, samples_per_ui, idle_ui_value;
-  real hf_gain, hf_zero_hz, hf_pole1_hz, hf_pole2_hz;
-  real mf_gain, mf_zero_hz, mf_pole1_hz, mf_pole2_hz;
+  real hf_gain, hf_zero_hz, hf_pole1_hz, hf_pole2_hz, hf_zero2_hz, hf_pole3_hz;
+  real mf_gain, mf_zero_hz, mf_pole1_hz, mf_pole2_hz, mf_zero2_hz, mf_pole3_hz;
   real la1_gain, la1_clip_v, la1_pole_hz, inject_zero_hz, inject_pole_hz;
   real la2_gain, la2_clip_v, la2_pole_hz;
   real drv_gain, drv_clip_v, drv_pole_hz;
@@ -167,9 +172,9 @@ module channel;
 
   // signal path
   ctle_stage hf (.clk, .rst, .gain(hf_gain), .zero_hz(hf_zero_hz), .pole1_hz(hf_pole1_hz), .pole2_hz(hf_pole2_hz),
-                 .dt, .x(ctle_in), .y(hf_out));
+                 .zero2_hz(hf_zero2_hz), .pole3_hz(hf_pole3_hz), .dt, .x(ctle_in), .y(hf_out));
   ctle_stage mf (.clk, .rst, .gain(mf_gain), .zero_hz(mf_zero_hz), .pole1_hz(mf_pole1_hz), .pole2_hz(mf_pole2_hz),
-                 .dt, .x(hf_out), .y(mf_out));
+                 .zero2_hz(mf_zero2_hz), .pole3_hz(mf_pole3_hz), .dt, .x(hf_out), .y(mf_out));
   limiter la1 (.clk, .rst, .gain(la1_gain), .clip_v(la1_clip_v), .pole_hz(la1_pole_hz), .dt, .x(mf_out), .y(la1_out));
 
   // The inject pair's gates follow la1's output through their gate-drain capacitance, which
@@ -221,10 +226,14 @@ module channel;
     read_parameter(fd, "hf_zero_hz", hf_zero_hz);
     read_parameter(fd, "hf_pole1_hz", hf_pole1_hz);
     read_parameter(fd, "hf_pole2_hz", hf_pole2_hz);
+    read_parameter(fd, "hf_zero2_hz", hf_zero2_hz);
+    read_parameter(fd, "hf_pole3_hz", hf_pole3_hz);
     read_parameter(fd, "mf_gain", mf_gain);
     read_parameter(fd, "mf_zero_hz", mf_zero_hz);
     read_parameter(fd, "mf_pole1_hz", mf_pole1_hz);
     read_parameter(fd, "mf_pole2_hz", mf_pole2_hz);
+    read_parameter(fd, "mf_zero2_hz", mf_zero2_hz);
+    read_parameter(fd, "mf_pole3_hz", mf_pole3_hz);
     read_parameter(fd, "la1_gain", la1_gain);
     read_parameter(fd, "la1_clip_v", la1_clip_v);
     read_parameter(fd, "la1_pole_hz", la1_pole_hz);

@@ -26,8 +26,8 @@ MAX_BITS = 1 << 17
 
 PARAMETERS = (
     "ui_s", "samples_per_ui", "idle_ui",
-    "hf_gain", "hf_zero_hz", "hf_pole1_hz", "hf_pole2_hz",
-    "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz",
+    "hf_gain", "hf_zero_hz", "hf_pole1_hz", "hf_pole2_hz", "hf_zero2_hz", "hf_pole3_hz",
+    "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz", "mf_zero2_hz", "mf_pole3_hz",
     "la1_gain", "la1_clip_v", "la1_pole_hz", "inject_zero_hz", "inject_pole_hz",
     "la2_gain", "la2_clip_v", "la2_pole_hz",
     "drv_gain", "drv_clip_v", "drv_pole_hz",

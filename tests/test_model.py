@@ -31,7 +31,9 @@ def transparent(**changes):
     params = {
         "ui_s": UI, "samples_per_ui": 64, "idle_ui": IDLE_UI,
         "hf_gain": 1, "hf_zero_hz": 1e9, "hf_pole1_hz": 1e9, "hf_pole2_hz": FAR_HZ,
+        "hf_zero2_hz": 1e9, "hf_pole3_hz": 1e9,
         "mf_gain": 1, "mf_zero_hz": 1e9, "mf_pole1_hz": 1e9, "mf_pole2_hz": FAR_HZ,
+        "mf_zero2_hz": 1e9, "mf_pole3_hz": 1e9,
         "la1_gain": 1, "la1_clip_v": HUGE_CLIP, "la1_pole_hz": FAR_HZ, "inject_zero_hz": 1e9, "inject_pole_hz": 1e9,
         "la2_gain": 1, "la2_clip_v": HUGE_CLIP, "la2_pole_hz": FAR_HZ,
         "drv_gain": 1, "drv_clip_v": HUGE_CLIP, "drv_pole_hz": FAR_HZ,
@@ -158,6 +160,22 @@ def test_ctle_zero_gives_direct_step_then_pole(build, tmp_path):
     window = slice(STEP_START, STEP_START + STEP_BITS * 64)
     response = wave["hf_out"][window] / -amplitude
     print(f"ctle: step jumps to {response[0]:.3f} and ends at {response[-1]:.4f}")
+    assert response[0] == pytest.approx(gain * direct, rel=0.05)
+    assert response[-1] == pytest.approx(gain, rel=1e-3)
+    assert response == pytest.approx(expected[window], abs=1e-6)
+
+
+def test_ctle_second_pair_gives_direct_step_then_settles(build, tmp_path):
+    # second zero at 100 MHz under a pole at 300 MHz: the mf step jumps to gain x 3, then settles to the gain
+    amplitude, gain, zero_hz, pole_hz = 1e-3, 0.5, 100e6, 300e6
+    params = transparent(mf_gain=gain, mf_zero2_hz=zero_hz, mf_pole3_hz=pole_hz)
+    wave, _ = play(build, tmp_path, params, one_ui_pulse(amplitude), bits=STEP_BITS)
+    direct = pole_hz / zero_hz
+    low = ramp_step_response(wave["time"], 1 / (2 * math.pi * pole_hz), STEP_START * DT)
+    expected = gain * (direct + (1 - direct) * low)
+    window = slice(STEP_START, STEP_START + STEP_BITS * 64)
+    response = wave["mf_out"][window] / -amplitude
+    print(f"ctle second pair: step jumps to {response[0]:.3f} and ends at {response[-1]:.4f}")
     assert response[0] == pytest.approx(gain * direct, rel=0.05)
     assert response[-1] == pytest.approx(gain, rel=1e-3)
     assert response == pytest.approx(expected[window], abs=1e-6)
