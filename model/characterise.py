@@ -21,8 +21,13 @@ PULSE_UI = 96
 SOURCE_VPP = 0.2
 EYE_DECK = "benches/eye.sp"
 EYE_POST = ["--stop", "235.2n", "--lag", "40:44"]
+PIECE_DECK = "benches/eye_prbs15.sp"
+PIECE_BITS = len(prbs.prbs15_piece())
+PIECE_POST = ["--pattern", "prbs15-piece", "--compare", "554", "--stop", "469.55n", "--lag", "40:44"]
 # The model's record ends on the last bit, 44 ps before the transient's stop.
 MODEL_POST = ["--stop", f"{(prbs.IDLE_UI + prbs.RECORD_BITS) * prbs.UI_PS / 1e3:.5f}n", "--lag", "40:44"]
+MODEL_PIECE_POST = ["--pattern", "prbs15-piece", "--compare", "554",
+                    "--stop", f"{(prbs.IDLE_UI + PIECE_BITS) * prbs.UI_PS / 1e3:.5f}n", "--lag", "40:44"]
 RUN_MINUTES = 25
 
 # differential nodes along the channel, as the eye netlist names them
@@ -37,6 +42,10 @@ NODES = {
 
 # fit bands
 CTLE_BAND_HZ = (5e6, 5e9)
+CTLE_PEAK_BAND_HZ = (40e6, 700e6)
+CTLE_PEAK_WEIGHT = 3.0
+# the second pair is kept only where it cuts the fit error by this factor
+CTLE_PAIR_GAIN = 0.7
 STAGE_BAND_HZ = (10e6, 5e9)
 SHELF_BAND_HZ = 300e6
 SHELF_WEIGHT = 10.0
@@ -205,6 +214,13 @@ def eye_deck(corner):
     return corner.deck("model bench: transistor eye", deck_body(EYE_DECK, corner.given))
 
 
+def piece_deck(corner):
+    # the PRBS15 piece's eye deck, writing files of its own beside the PRBS7 eye's
+    body = [line.replace("eye_wave.txt", "piece_wave.txt").replace("eye_noise.txt", "piece_noise.txt")
+            for line in deck_body(PIECE_DECK, corner.given)]
+    return corner.deck("model bench: transistor eye on the PRBS15 piece", body)
+
+
 # fits
 
 def levenberg(residual, start, iterations=200):
@@ -260,6 +276,32 @@ def fit_ctle(freq, response):
     params, cost = best_of(lambda p: complex_residual(lambda x: zero_two_poles(p, x), f, h), starts)
     gain, zero, pole1, pole2 = params
     return (gain, zero, min(pole1, pole2), max(pole1, pole2)), math.sqrt(cost / (2 * len(f)))
+
+
+def two_pairs(params, freq):
+    gain, zero, pole1, zero2, pole3, pole2 = params
+    s = 1j * freq
+    return gain * (1 + s / zero) * (1 + s / zero2) / ((1 + s / pole1) * (1 + s / pole3) * (1 + s / pole2))
+
+
+def fit_ctle_two_pairs(freq, response):
+    # One zero-pole pair and an output pole, and a second pair where it fits
+    # much better. A stage with a low shelf also peaks a little from 100 to
+    # 300 MHz, where its source nodes' capacitance bypasses the shelf branch,
+    # and a tenth of a dB there moves the equalized crossings by several ps,
+    # so that band is weighted threefold.
+    (gain, zero, pole1, pole2), single_rms = fit_ctle(freq, response)
+    band = (freq >= CTLE_BAND_HZ[0]) & (freq <= CTLE_BAND_HZ[1])
+    f, h = freq[band], response[band]
+    weight = np.where((f > CTLE_PEAK_BAND_HZ[0]) & (f < CTLE_PEAK_BAND_HZ[1]), CTLE_PEAK_WEIGHT, 1.0)
+    starts = [(gain, zero, pole1, zero2, zero2 * ratio, pole2) for zero2 in (100e6, 300e6, 1e9) for ratio in (1.3, 2, 4)]
+    params, _ = best_of(lambda p: complex_residual(lambda x: two_pairs(p, x), f, h, weight), starts)
+    pair_rms = math.sqrt(np.sum(complex_residual(lambda x: two_pairs(params, x), f, h) ** 2) / (2 * len(f)))
+    if pair_rms < CTLE_PAIR_GAIN * single_rms:
+        gain, zero, pole1, zero2, pole3, pole2 = params
+        return (gain, zero, pole1, pole2, zero2, pole3), pair_rms
+    # an equal zero and pole leave the second pair transparent
+    return (gain, zero, pole1, pole2, pole2, pole2), single_rms
 
 
 def fit_stage(freq, response):
@@ -320,8 +362,9 @@ def characterise(corner):
     params = {}
     quality = {}
     for stage, before in (("hf", "rx"), ("mf", "hf")):
-        (gain, zero, pole1, pole2), rms = fit_ctle(freq, wave[stage] / wave[before])
-        params.update({f"{stage}_gain": gain, f"{stage}_zero_hz": zero, f"{stage}_pole1_hz": pole1, f"{stage}_pole2_hz": pole2})
+        (gain, zero, pole1, pole2, zero2, pole3), rms = fit_ctle_two_pairs(freq, wave[stage] / wave[before])
+        params.update({f"{stage}_gain": gain, f"{stage}_zero_hz": zero, f"{stage}_pole1_hz": pole1, f"{stage}_pole2_hz": pole2,
+                       f"{stage}_zero2_hz": zero2, f"{stage}_pole3_hz": pole3})
         quality[f"{stage}_fit_rms"] = rms
     (gain, zero, shelf, pole), rms = fit_shelved_stage(freq, wave["la1"] / wave["mf"])
     params.update({"la1_gain": gain, "la1_pole_hz": pole, "inject_zero_hz": zero, "inject_pole_hz": shelf})
@@ -362,8 +405,8 @@ def pulse_response(corner):
 
 
 ORDER = ["ui_s", "samples_per_ui", "idle_ui",
-         "hf_gain", "hf_zero_hz", "hf_pole1_hz", "hf_pole2_hz",
-         "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz",
+         "hf_gain", "hf_zero_hz", "hf_pole1_hz", "hf_pole2_hz", "hf_zero2_hz", "hf_pole3_hz",
+         "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz", "mf_zero2_hz", "mf_pole3_hz",
          "la1_gain", "la1_clip_v", "la1_pole_hz", "inject_zero_hz", "inject_pole_hz",
          "la2_gain", "la2_clip_v", "la2_pole_hz",
          "drv_gain", "drv_clip_v", "drv_pole_hz",
@@ -408,12 +451,13 @@ def main():
     try:
         corner = Corner()
 
-        # Run the transistor eye beside the characterisation decks.
+        # Run both transistor eyes beside the characterisation decks, two at a time.
+        decks = (("eye", eye_deck(corner)), ("piece", piece_deck(corner)), ("stages", ac_deck(corner)),
+                 ("curves", ramp_deck(corner)), ("pulse", pulse_deck(corner)))
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            transistor = pool.submit(run_ngspice, corner, "eye", eye_deck(corner))
-            for name, deck in (("stages", ac_deck(corner)), ("curves", ramp_deck(corner)), ("pulse", pulse_deck(corner))):
-                run_ngspice(corner, name, deck)
-            transistor.result()
+            runs = [pool.submit(run_ngspice, corner, name, deck) for name, deck in decks]
+            for run in runs:
+                run.result()
 
         # fit the blocks
         say("fitting the stages")
@@ -425,12 +469,15 @@ def main():
         # run the model, compiled once for both patterns
         run_model(corner, "prbs7", "model_prbs7_wave.txt")
         run_model(corner, "prbs15", "model_prbs15_wave.txt", "--no-compile")
+        run_model(corner, "prbs15-piece", "model_piece_wave.txt", "--no-compile")
 
         # measure both
         say("measuring the eyes")
         transistor = measure(corner.folder, "eye_wave.txt", "eye_noise.txt", EYE_POST)
         model7 = measure(corner.folder, "model_prbs7_wave.txt", "none", MODEL_POST)
         model15 = measure(corner.folder, "model_prbs15_wave.txt", "none", ["--pattern", "prbs15"])
+        transistor_piece = measure(corner.folder, "piece_wave.txt", "none", PIECE_POST)
+        model_piece = measure(corner.folder, "model_piece_wave.txt", "none", MODEL_PIECE_POST)
     except BenchError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -440,6 +487,11 @@ def main():
         "transistor_jitter_ps": transistor["jitter_pp_ps"],
         "model_jitter_ps": model7["jitter_pp_ps"],
         "jitter_gap_ps": abs(model7["jitter_pp_ps"] - transistor["jitter_pp_ps"]),
+        "piece_transistor_jitter_ps": transistor_piece["jitter_pp_ps"],
+        "piece_model_jitter_ps": model_piece["jitter_pp_ps"],
+        "piece_jitter_gap_ps": abs(model_piece["jitter_pp_ps"] - transistor_piece["jitter_pp_ps"]),
+        "piece_transistor_eye_height_mv": transistor_piece["eye_height_mv"],
+        "piece_model_eye_height_mv": model_piece["eye_height_mv"],
         "transistor_eye_height_mv": transistor["eye_height_mv"],
         "model_eye_height_mv": model7["eye_height_mv"],
         "model_bit_errors": model7["bit_errors"],

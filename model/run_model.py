@@ -187,7 +187,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--params", help="parameter file, one 'name value' a line")
     parser.add_argument("--pulse", help="pulse response at the CTLE input, one value a line")
-    parser.add_argument("--pattern", choices=("prbs7", "prbs15"))
+    parser.add_argument("--pattern", choices=("prbs7", "prbs15", "prbs15-piece"))
     parser.add_argument("--bits", type=int, help=f"length of a prbs7 record (default {prbs.RECORD_BITS})")
     parser.add_argument("--build", required=True, help="build folder")
     parser.add_argument("--out", help="wave to write")
