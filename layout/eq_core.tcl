@@ -1,52 +1,48 @@
 # Equalizer core layout
 
-# Device sizes in um, as in circuits/ctle_hf.sp and circuits/ctle_mf.sp.
-# Each XCs is drawn as two square halves of side cs (XCsa and XCsb).
+# Device sizes in um, as in circuits/ctle_hf.sp and circuits/ctle_mf.sp
 foreach stage {hf mf} {
     set size($stage,load_w)    4
-    set size($stage,load_l)    6.3
     set size($stage,tail_w)    60
     set size($stage,tail_l)    0.5
     set size($stage,tail_ng)   12
     set size($stage,pair_l)    0.13
-    set size($stage,rs_w)      2
     set size($stage,inv_pw)    1
     set size($stage,inv_nw)    0.5
 }
-set size(hf,rs_l)      7.45
-set size(hf,branch_w)  8
-set size(hf,branch_l)  {5.29 2.51 1.12}
-set size(hf,switch_w)  {10 20 40}
-set size(hf,switch_ng) {1 2 4}
-set size(mf,rs_l)      12.85
-set size(mf,branch_w)  1
-set size(mf,branch_l)  {15.5 7.28 3.5}
-set size(mf,switch_w)  {4 4 8}
-set size(mf,switch_ng) {1 1 1}
-set size(hf,pair_w)  60
-set size(hf,pair_ng) 6
-set size(hf,cs)      21.2
-set size(mf,pair_w)  80
-set size(mf,pair_ng) 8
-set size(mf,cs)      28.27
+set size(hf,load_l)    6.3
+set size(hf,pair_w)    240
+set size(hf,pair_ng)   24
+set size(hf,rs_w)      2
+set size(hf,rs_l)      18.4
+set size(hf,cs)        19
+set size(hf,branch_w)  {1 1 2}
+set size(hf,branch_l)  {17.09 8.41 8.41}
+set size(hf,gate_w)    {20 40 80}
+set size(hf,gate_ng)   {4 8 16}
+set size(mf,load_l)    7.6
+set size(mf,pair_w)    80
+set size(mf,pair_ng)   8
+set size(mf,shelf_w)   8
+set size(mf,shelf_l)   3.63
+set size(mf,cc)        25.8
+set size(mf,string_w)  8
+set size(mf,string_l)  {3.29 0.84 1.96 4.19}
+set size(mf,switch_w)  100
+set size(mf,switch_ng) 20
 
-# Switches and code inverters keep the minimum length, which the gate
-# contact pads and strip offsets below assume.
+# Switches, transmission gates and code inverters keep the minimum length,
+# which the strip offsets and gate stubs below assume.
 set short_l 0.13
-
-# A branch half longer than fold_l is drawn as two series segments of half
-# its length, folded at the outer end, so that it does not widen the array.
-# LVS adds the two lengths back up.
-set fold_l 10.0
 
 # Check what the drawing assumes
 foreach stage {hf mf} {
-    if {$size($stage,pair_ng) % 2 != 0} {
-        error "eq_core: pair_ng of $stage must be even, two A and two B units"
+    if {($size($stage,pair_ng) / 2) % 2 != 0} {
+        error "eq_core: pair_ng of $stage must split into four even units"
     }
-    if {$size($stage,cs) > 30.0} {
-        error "eq_core: cs of $stage is over the 30 um side of one cap_cmim"
-    }
+}
+if {$size(hf,cs) > 30.0 || $size(mf,cc) > 30.0} {
+    error "eq_core: a capacitor side is over the 30 um of one cap_cmim"
 }
 
 # Make widths and lengths reals, so that no division truncates
@@ -81,15 +77,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a via of level n over its cut region, with both metals 0.05 around it
+# Paint a via of level n over its cut region, with both metals 0.05 around it.
+# Magic fills the region with cuts, at the wider array spacing where it is large.
 proc via {n x1 y1 x2 y2} {
     set upper [expr {$n + 1}]
-    rect metal$n [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect metal$upper [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via$n $x1 $y1 $x2 $y2
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    rect metal$n [expr {$left - 0.05}] [expr {$low - 0.05}] [expr {$right + 0.05}] [expr {$high + 0.05}]
+    rect metal$upper [expr {$left - 0.05}] [expr {$low - 0.05}] [expr {$right + 0.05}] [expr {$high + 0.05}]
+    rect via$n $left $low $right $high
 }
 
-# Stack vias from metal `from` to metal `to`, with pads of minimum area
+# Vias of every level from metal `from` up to metal `to` over one region
+proc vias {from to x1 y1 x2 y2} {
+    for {set n $from} {$n < $to} {incr n} {
+        via $n $x1 $y1 $x2 $y2
+    }
+}
+
+# TopVia1 from metal5 to TopMetal1, which must overlap its cuts by 0.42
+proc topvia {x1 y1 x2 y2} {
+    rect metal5 $x1 $y1 $x2 $y2
+    rect metal6 [expr {min($x1, $x2) - 0.4}] [expr {min($y1, $y2) - 0.4}] \
+        [expr {max($x1, $x2) + 0.4}] [expr {max($y1, $y2) + 0.4}]
+    rect via5 $x1 $y1 $x2 $y2
+}
+
+# Stack vias from metal `from` to metal `to` at a point, with pads of minimum area
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} {
         if {$n > $from} {
@@ -118,7 +134,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Place a generated device with its centre at (x, y)
+# Place a generated device with its cell origin at (x, y)
 set made [dict create]
 proc device {name kind x y orient args} {
     global ax made
@@ -139,60 +155,32 @@ proc gate_pad {x y direction} {
     rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $direction * 0.41}]
 }
 
-# Degeneration array rows
-
-proc folded {stage k} {
-    global size fold_l
-    return [expr {[lindex $size($stage,branch_l) $k] > $fold_l}]
-}
-
-proc drawn_length {stage k} {
-    global size
-    set length [lindex $size($stage,branch_l) $k]
-    return [expr {[folded $stage $k] ? $length / 2.0 : $length}]
-}
-
-proc fold_pitch {stage} {
-    global size
-    return [expr {$size($stage,branch_w) + 1.2}]
-}
-
-# Room below and above the centre of switch k, for its finger column, gate
-# pads and branch rows
-proc band {stage k} {
-    global size
-    set fingers [lindex $size($stage,switch_ng) $k]
-    set unit [expr {[lindex $size($stage,switch_w) $k] / $fingers}]
-    set column [expr {$fingers * $unit + ($fingers - 1) * 1.24}]
-    set row_half [expr {$size($stage,branch_w) / 2.0 + 0.58}]
-    set rows_below [expr {[folded $stage $k] ? [fold_pitch $stage] + $row_half : $row_half}]
-    set below [expr {max($column / 2.0 + 0.55, $rows_below)}]
-    set above [expr {max($column / 2.0 + 1.25, $row_half)}]
-    return [list $below $above]
-}
-
-proc array_height {stage} {
-    global size
-    set height 0.0
-    foreach k {0 1 2} {
-        lassign [band $stage $k] below above
-        set height [expr {$height + $below + $above}]
+# Gate stub from a gate bar at y (top edge when direction is 1, bottom edge
+# when -1) to a metal2 pad with a via2 on it, at x
+proc gate_stub {x y direction {upper 1}} {
+    set near [expr {$y - $direction * 0.06}]
+    set far [expr {$y + $direction * 0.5}]
+    set cut [expr {$y + $direction * 0.28}]
+    rect metal1 [expr {$x - 0.15}] $near [expr {$x + 0.15}] $far
+    via 1 [expr {$x - 0.1}] [expr {$cut - 0.1}] [expr {$x + 0.1}] [expr {$cut + 0.1}]
+    rect metal2 [expr {$x - 0.2}] [expr {$cut - 0.2}] [expr {$x + 0.2}] [expr {$cut + 0.2}]
+    if {$upper} {
+        via 2 [expr {$x - 0.1}] [expr {$cut - 0.1}] [expr {$x + 0.1}] [expr {$cut + 0.1}]
     }
-    return [expr {$height + $size($stage,rs_w)}]
+    return $cut
 }
 
-# Rows shared by both stages
-
-set pair_finger 0.0
-set tail_finger 0.0
-set load_l 0.0
-set array_top 0.0
-foreach stage {hf mf} {
-    set pair_finger [expr {max($pair_finger, $size($stage,pair_w) / $size($stage,pair_ng))}]
-    set tail_finger [expr {max($tail_finger, $size($stage,tail_w) / $size($stage,tail_ng))}]
-    set load_l [expr {max($load_l, $size($stage,load_l))}]
-    set array_top [expr {max($array_top, 8.1 + [array_height $stage])}]
+# Head of a rotated rppd of length l about x: the inner and outer x of its
+# metal2 head on side (-1 left, 1 right)
+proc head {x l side} {
+    set inner [expr {$x + $side * ($l / 2.0 + 0.055)}]
+    set outer [expr {$x + $side * ($l / 2.0 + 0.425)}]
+    return [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
 }
+
+# Rows shared by both stages, from the bottom: code buffers, the degeneration
+# arrays, the vss strap under the tails, tails, bias line, pair, gate and
+# output lines, loads and the vdd rail
 
 set row(inv_n)     2.0
 set row(inv_mid)   3.2
@@ -200,11 +188,35 @@ set row(inv_p)     4.4
 set row(vdd_low)   [expr {$row(inv_p) + 1.2}]
 set row(tap_low)   7.1
 set row(array)     8.1
-set row(tap_mid)   [expr {$array_top + 0.8}]
-set row(nbias)     $row(tap_mid)
-set row(tail)      [expr {$row(nbias) + 1.6 + $tail_finger / 2.0}]
-set row(tap_high)  [expr {$row(tail) + $tail_finger / 2.0 + 0.55}]
-set row(pair)      [expr {$row(tap_high) + 1.2 + $pair_finger / 2.0}]
+
+# hf array: three transmission-gate rows, Rs, then the two Cs halves
+set gate_row 13.6
+set hf_rs_y [expr {$row(array) + 3 * $gate_row + 1.7}]
+set hf_cap_pitch [expr {$size(hf,cs) + 1.2 + 0.8}]
+set hf_cap_low [expr {$hf_rs_y + $size(hf,rs_w) / 2.0 + 0.5}]
+set hf_top [expr {$hf_cap_low + 2 * $hf_cap_pitch - 0.8}]
+
+# mf array: the shelf capacitor rows, gate lines, the Rs string, its bus
+set cc_plate [expr {$size(mf,cc) + 1.2}]
+set cc_lane 4.5
+set mf_cap_low [expr {$row(array) + $cc_plate / 2.0 + 0.4}]
+set mf_cap_high [expr {$mf_cap_low + $cc_plate + 2 * $cc_lane + 0.6}]
+set mf_tap [expr {$mf_cap_high + $cc_plate / 2.0 + 0.6}]
+set mf_switch [expr {$mf_tap + 0.5 + 5.9}]
+set mf_string [expr {$mf_switch + 7.5}]
+set mf_bus [expr {$mf_string + $size(mf,string_w) / 2.0 + 0.6}]
+set mf_top [expr {$mf_bus + 4.0}]
+
+set array_top [expr {max($hf_top, $mf_top)}]
+set tail_finger [expr {$size(hf,tail_w) / $size(hf,tail_ng)}]
+set pair_finger [expr {$size(hf,pair_w) / $size(hf,pair_ng)}]
+set load_l [expr {max($size(hf,load_l), $size(mf,load_l))}]
+
+set row(vss)       [expr {$array_top + 0.6}]
+set row(tail)      [expr {$row(vss) + 5.0}]
+set row(nbias)     [expr {$row(tail) + $tail_finger / 2.0 + 0.58}]
+set row(tap_high)  [expr {$row(tail) + $tail_finger / 2.0 + 1.4}]
+set row(pair)      [expr {$row(tap_high) + 0.5 + 1.2 + $pair_finger / 2.0}]
 set row(gate_b)    [expr {$row(pair) + $pair_finger / 2.0 + 1.0}]
 set row(gate_a)    [expr {$row(gate_b) + 1.0}]
 set row(out_p)     [expr {$row(gate_a) + 1.0}]
@@ -214,71 +226,37 @@ set row(vdd)       [expr {$row(load) + $load_l / 2.0 - 0.1}]
 set row(top)       [expr {$row(vdd) + 3.1}]
 set height         [expr {$row(top) + 0.5}]
 
-# Stage columns, from the axis out: tie columns beside the switches, branch
-# ends, source trunks, capacitor halves, vdd column and the tap column at the
-# stage edge. Where the other stage's taller array leaves room, the capacitor
-# halves sit above this stage's array instead, over its trunks.
-set tie_inner 0.9
-set tie_outer 1.4
-set branch_inner 2.4
+# Stage outlines: half widths, trunk centres and trunk half width
+set trunk_half 1.5
+set geometry(hf,trunk) 29.0
+set geometry(hf,half)  34.0
+set geometry(mf,trunk) 14.0
+set geometry(mf,half)  64.5
 
-proc stage_geometry {stage} {
-    global size branch_inner row
-    set reach 0.0
-    foreach k {0 1 2} {
-        set reach [expr {max($reach, [drawn_length $stage $k] + 0.86)}]
-    }
-    set branch_end [expr {max($reach + $branch_inner, ($size($stage,rs_l) + 0.86) / 2.0 + 0.5)}]
-    set trunk [expr {$branch_end + 1.5}]
-    set cs $size($stage,cs)
-    set room [expr {$row(tap_mid) - $row(array) - [array_height $stage]}]
-    set caps_above [expr {$room >= $cs + 10.4}]
-    if {$caps_above} {
-        set cap_x [expr {$cs / 2.0 + 1.1}]
-        set cap_edge [expr {max($cap_x + $cs / 2.0 + 0.6, $trunk + 1.5)}]
-    } else {
-        set cap_x [expr {$trunk + 1.5 + $cs / 2.0 + 0.6}]
-        set cap_edge [expr {$cap_x + $cs / 2.0 + 0.6}]
-    }
-    return [dict create branch_end $branch_end trunk $trunk cap_x $cap_x \
-        caps_above $caps_above cap_edge $cap_edge half [expr {$cap_edge + 3.1}]]
-}
-
-# One CTLE stage about the axis ax
-proc stage {stage} {
-    global size row ax height short_l tie_inner tie_outer
-    set geometry [stage_geometry $stage]
-    dict with geometry {}
-    set trunk_bottom $row(array)
-
-    puts "eq_core: drawing ctle_$stage"
+# Loads, pair, tails and source trunks of one stage about the axis ax
+proc stage_core {stage} {
+    global size row geometry height trunk_half tail_finger
+    set half $geometry($stage,half)
+    set trunk $geometry($stage,trunk)
 
     # substrate taps around and across the stage
     ptap [expr {-$half}] 0 [expr {-$half + 0.8}] $height
     ptap [expr {$half - 0.8}] 0 $half $height
-    foreach y [list $row(tap_low) $row(tap_mid) $row(tap_high)] {
+    foreach y [list $row(tap_low) $row(tap_high)] {
         ptap [expr {-$half}] $y $half [expr {$y + 0.5}]
     }
 
-    # vdd columns from the top rail to the inverter rail
-    foreach side {-1 1} {
-        set x [expr {$side * ($cap_edge + 1.3)}]
-        rect metal4 [expr {$x - 0.5}] [expr {$row(vdd_low) - 0.1}] [expr {$x + 0.5}] [expr {$row(top) - 0.5}]
-        via 3 [expr {$x - 0.3}] [expr {$row(vdd) + 0.3}] [expr {$x + 0.3}] [expr {$row(vdd) + 2.2}]
-        via 2 [expr {$x - 0.3}] [expr {$row(vdd_low) + 0.1}] [expr {$x + 0.3}] [expr {$row(vdd_low) + 0.5}]
-        via 3 [expr {$x - 0.3}] [expr {$row(vdd_low) + 0.1}] [expr {$x + 0.3}] [expr {$row(vdd_low) + 0.5}]
-    }
-
-    # loads, each split into two parallel fingers, interleaved Rp Rn Rp Rn
+    # Loads, each split into two parallel fingers, interleaved Rp Rn Rp Rn
     set load_w [expr {$size($stage,load_w) / 2.0}]
     set load_l $size($stage,load_l)
     set pad_half [expr {$load_w / 2.0 - 0.07}]
-    set pad_low [expr {$row(load) - $load_l / 2.0 - 0.425}]
-    set pad_high [expr {$row(load) + $load_l / 2.0 + 0.055}]
+    set load_y [expr {$row(vdd) + 0.1 - $load_l / 2.0}]
+    set pad_low [expr {$load_y - $load_l / 2.0 - 0.425}]
+    set pad_high [expr {$load_y + $load_l / 2.0 + 0.055}]
     set index 0
     foreach role {p n p n} {
         set x [expr {($index - 1.5) * ($load_w + 1.5)}]
-        device R${role}${index}_$stage rppd $x $row(load) 0 w $load_w l $load_l bar 0 guard 0
+        device R${role}${index}_$stage rppd $x $load_y 0 w $load_w l $load_l bar 0 guard 0
         set strap $row(out_$role)
         rect metal2 [expr {$x - 0.3}] $strap [expr {$x + 0.3}] [expr {$pad_low + 0.1}]
         via 2 [expr {$x - 0.2}] [expr {$strap + 0.05}] [expr {$x + 0.2}] [expr {$strap + 0.45}]
@@ -288,11 +266,15 @@ proc stage {stage} {
     set load_edge [expr {2 * ($load_w + 1.5) + 0.5}]
     rect metal3 [expr {-$load_edge}] $row(out_p) $load_edge [expr {$row(out_p) + 0.5}]
     rect metal3 [expr {-$load_edge}] $row(out_n) $load_edge [expr {$row(out_n) + 0.5}]
+
+    # vdd rail on metal3 and metal4
     rect metal3 [expr {-$half}] $row(vdd) $half [expr {$row(vdd) + 2.5}]
+    via 3 [expr {-$half + 0.3}] [expr {$row(vdd) + 0.3}] [expr {$half - 0.3}] [expr {$row(vdd) + 2.2}]
 
     # Input pair in ABBA, the right half mirrored, with one band a net across
     # it. Its strips carry metal2 only under their own band, because full
-    # metal2 strips couple each drain to its source.
+    # metal2 strips couple each drain to its source. The source bands also
+    # carry metal4, so that each reaches its trunk with little resistance.
     set pair_l $size($stage,pair_l)
     set pitch [expr {$pair_l + 0.38}]
     set finger [expr {$size($stage,pair_w) / $size($stage,pair_ng)}]
@@ -301,9 +283,13 @@ proc stage {stage} {
     set step [expr {$unit + 1.0}]
     set pair_y $row(pair)
     set pair_top [expr {$pair_y + $finger / 2.0}]
-    set band [expr {($finger - 2.4) / 4.0}]
-    foreach index {0 1 2 3} net {sn sp outp outn} {
-        set band_low($net) [expr {$pair_y - $finger / 2.0 + 0.3 + $index * ($band + 0.6)}]
+    set drain_band 1.2
+    set source_band [expr {($finger - 2.4) / 2.0 - $drain_band}]
+    set low [expr {$pair_y - $finger / 2.0 + 0.3}]
+    foreach net {sn sp outp outn} {
+        set band($net) [expr {[string match s* $net] ? $source_band : $drain_band}]
+        set band_low($net) $low
+        set low [expr {$low + $band($net) + 0.6}]
     }
     set index 0
     foreach role {A B B A} {
@@ -318,8 +304,10 @@ proc stage {stage} {
             } else {
                 set net [expr {$role eq "A" ? "sp" : "sn"}]
             }
-            via 1 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band - 0.05}]
-            via 2 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band - 0.05}]
+            via 1 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band($net) - 0.05}]
+            if {[string match out* $net]} {
+                via 2 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band($net) - 0.05}]
+            }
         }
 
         # gate stub up to the line of its input
@@ -333,10 +321,20 @@ proc stage {stage} {
     set pair_edge [expr {1.5 * $step + $unit / 2.0}]
     rect metal3 [expr {-$pair_edge}] $row(gate_a) $pair_edge [expr {$row(gate_a) + 0.5}]
     rect metal3 [expr {-$pair_edge}] $row(gate_b) $pair_edge [expr {$row(gate_b) + 0.5}]
-    rect metal3 [expr {-$pair_edge}] $band_low(outn) $pair_edge [expr {$band_low(outn) + $band}]
-    rect metal3 [expr {-$pair_edge}] $band_low(outp) $pair_edge [expr {$band_low(outp) + $band}]
-    rect metal3 [expr {-$trunk - 0.5}] $band_low(sp) $pair_edge [expr {$band_low(sp) + $band}]
-    rect metal3 [expr {-$pair_edge + $step}] $band_low(sn) [expr {$trunk + 0.5}] [expr {$band_low(sn) + $band}]
+    rect metal3 [expr {-$pair_edge}] $band_low(outn) $pair_edge [expr {$band_low(outn) + $band(outn)}]
+    rect metal3 [expr {-$pair_edge}] $band_low(outp) $pair_edge [expr {$band_low(outp) + $band(outp)}]
+
+    # Source bands carry metal2 over the pair, so that every strip's via1
+    # column feeds one via2 array, and metal3 and metal4 out to the trunk.
+    foreach net {sp sn} from [list [expr {-$trunk - $trunk_half}] [expr {-$pair_edge + $step}]] \
+        to [list $pair_edge [expr {$trunk + $trunk_half}]] {
+        set top [expr {$band_low($net) + $band($net)}]
+        rect metal2 [expr {-$pair_edge + 0.2}] $band_low($net) [expr {$pair_edge - 0.2}] $top
+        via 2 [expr {-$pair_edge + 0.35}] [expr {$band_low($net) + 0.15}] [expr {$pair_edge - 0.35}] [expr {$top - 0.15}]
+        rect metal3 $from $band_low($net) $to $top
+        rect metal4 $from $band_low($net) $to $top
+        via 3 [expr {$from + 0.2}] [expr {$band_low($net) + 0.2}] [expr {$to - 0.2}] [expr {$top - 0.2}]
+    }
 
     # dummies, with gate, drain and source tied down to the tap strip
     foreach side {-1 1} name {l r} {
@@ -348,234 +346,431 @@ proc stage {stage} {
     # drains up to the load straps
     foreach net {outn outp} x {-0.8 0.8} {
         set strap $row(out_[string index $net end])
-        rect metal4 [expr {$x - 0.3}] [expr {$band_low($net) + 0.1}] [expr {$x + 0.3}] [expr {$strap + 0.5}]
-        via 3 [expr {$x - 0.2}] [expr {$band_low($net) + 0.2}] [expr {$x + 0.2}] [expr {$band_low($net) + $band - 0.2}]
-        via 3 [expr {$x - 0.2}] [expr {$strap + 0.05}] [expr {$x + 0.2}] [expr {$strap + 0.45}]
+        rect metal4 [expr {$x - 0.36}] [expr {$band_low($net) + 0.05}] [expr {$x + 0.36}] [expr {$strap + 0.5}]
+        via 3 [expr {$x - 0.31}] [expr {$band_low($net) + 0.1}] [expr {$x + 0.31}] [expr {$band_low($net) + $band($net) - 0.1}]
+        via 3 [expr {$x - 0.31}] [expr {$strap + 0.05}] [expr {$x + 0.31}] [expr {$strap + 0.45}]
     }
 
-    # tails side by side, both in one orientation
+    # Tails mirrored about the axis. Drains join a metal3 band over their
+    # upper half that runs out to the trunk. Sources join metal3 over their
+    # lower half and run down on metal2 to the vss strap below, which is a
+    # tap strip under metal1, metal2 and metal3 across the stage.
     set tail_l $size($stage,tail_l)
     set tail_ng $size($stage,tail_ng)
     set tail_pitch [expr {$tail_l + 0.38}]
-    set tail_finger [expr {$size($stage,tail_w) / $tail_ng}]
     set tail_width [expr {$tail_ng * $tail_pitch + 0.3}]
     set tail_y $row(tail)
-    set drain_low [expr {$tail_y + 0.3}]
-    set drain_high [expr {$tail_y + $tail_finger / 2.0 - 0.3}]
-    set source_low [expr {$tail_y - $tail_finger / 2.0 + 0.3}]
-    set source_high [expr {$tail_y - 0.3}]
-    set bar [expr {$tail_y - $tail_finger / 2.0}]
+    set strap_low $row(vss)
     foreach side {-1 1} name {p n} {
         set x [expr {$side * (0.5 + $tail_width / 2.0)}]
-        device Mt${name}_$stage sg13_lv_nmos $x $tail_y 0 \
+        device Mt${name}_$stage sg13_lv_nmos $x $tail_y [expr {$side < 0 ? "0" : "h"}] \
             w $tail_finger l $tail_l nf $tail_ng conn_gates 1 viagate 0
         for {set strip 0} {$strip <= $tail_ng} {incr strip} {
             set strip_x [expr {$x + ($strip - $tail_ng / 2.0) * $tail_pitch}]
             if {$strip % 2 == 0} {
-                via 2 [expr {$strip_x - 0.1}] [expr {$drain_low + 0.05}] [expr {$strip_x + 0.1}] [expr {$drain_high - 0.05}]
+                via 2 [expr {$strip_x - 0.1}] [expr {$tail_y - 2.2}] [expr {$strip_x + 0.1}] [expr {$tail_y - 0.3}]
+                rect metal2 [expr {$strip_x - 0.1}] $strap_low [expr {$strip_x + 0.1}] [expr {$tail_y - 2.4}]
             } else {
-                via 2 [expr {$strip_x - 0.1}] [expr {$source_low + 0.05}] [expr {$strip_x + 0.1}] [expr {$source_high - 0.05}]
+                via 2 [expr {$strip_x - 0.1}] [expr {$tail_y + 0.3}] [expr {$strip_x + 0.1}] [expr {$tail_y + 2.2}]
             }
         }
-        set reach [expr {max($trunk + 0.5, 0.5 + $tail_width)}]
-        rect metal3 [expr {$side * 0.5}] $drain_low [expr {$side * $reach}] $drain_high
+        set reach [expr {$trunk + $trunk_half}]
+        rect metal3 [expr {$side * 0.5}] [expr {$tail_y + 0.25}] [expr {$side * $reach}] [expr {$tail_y + 2.25}]
+        via 3 [expr {$side * $trunk - 1.2}] [expr {$tail_y + 0.45}] [expr {$side * $trunk + 1.2}] [expr {$tail_y + 2.05}]
 
-        # gate stubs down to the bias line
+        # gate stubs up to the bias line
         foreach gate [list 1 [expr {$tail_ng / 2}] [expr {$tail_ng - 2}]] {
             set gate_x [expr {$x + ($gate + 0.5 - $tail_ng / 2.0) * $tail_pitch}]
-            rect metal1 [expr {$gate_x - 0.15}] [expr {$bar - 0.6}] [expr {$gate_x + 0.15}] [expr {$bar - 0.14}]
-            via 1 [expr {$gate_x - 0.1}] [expr {$bar - 0.55}] [expr {$gate_x + 0.1}] [expr {$bar - 0.35}]
-            rect metal2 [expr {$gate_x - 0.15}] $row(nbias) [expr {$gate_x + 0.15}] [expr {$bar - 0.3}]
-            via 2 [expr {$gate_x - 0.1}] [expr {$row(nbias) + 0.15}] [expr {$gate_x + 0.1}] [expr {$row(nbias) + 0.35}]
+            gate_stub $gate_x [expr {$tail_y + $tail_finger / 2.0 + 0.3}] 1
         }
     }
-    rect metal3 [expr {-$half + 0.1}] $source_low [expr {$half - 0.1}] $source_high
-    foreach side {-1 1} {
-        set x [expr {$side * ($half - 0.4)}]
-        via 1 [expr {$x - 0.1}] [expr {$source_low + 0.2}] [expr {$x + 0.1}] [expr {$source_high - 0.2}]
-        via 2 [expr {$x - 0.1}] [expr {$source_low + 0.2}] [expr {$x + 0.1}] [expr {$source_high - 0.2}]
-    }
+    rect metal3 [expr {-$half}] [expr {$row(nbias) - 0.3}] $half [expr {$row(nbias) + 0.3}]
 
-    # source trunks, sp on the left and sn on the right
+    # vss strap, and the sources' metal3 down to it
+    set strap_high [expr {$strap_low + 2.0}]
+    ptap [expr {-$half}] $strap_low $half [expr {$strap_low + 1.4}]
+    rect metal2 [expr {-$half}] $strap_low $half $strap_high
+    rect metal3 [expr {-$half}] $strap_low $half [expr {$tail_y - 0.25}]
+    via 1 [expr {-$half + 0.2}] [expr {$strap_low + 0.2}] [expr {$half - 0.2}] [expr {$strap_low + 1.2}]
+    via 2 [expr {-$half + 0.2}] [expr {$strap_low + 0.2}] [expr {$half - 0.2}] [expr {$strap_high - 0.2}]
+
+    # source trunks, sp on the left and sn on the right, metal4 under metal5
     foreach side {-1 1} net {sp sn} {
         set x [expr {$side * $trunk}]
-        rect metal4 [expr {$x - 0.5}] $trunk_bottom [expr {$x + 0.5}] [expr {$band_low($net) + $band}]
-        via 3 [expr {$x - 0.3}] [expr {$band_low($net) + 0.2}] [expr {$x + 0.3}] [expr {$band_low($net) + $band - 0.2}]
-        via 3 [expr {$x - 0.3}] [expr {$drain_low + 0.2}] [expr {$x + 0.3}] [expr {$drain_high - 0.2}]
+        set top [expr {$band_low($net) + $band($net)}]
+        set bottom $geometry($stage,trunk_bottom)
+        rect metal4 [expr {$x - $trunk_half}] $bottom [expr {$x + $trunk_half}] $top
+        via 4 [expr {$x - $trunk_half + 0.2}] [expr {$bottom + 0.2}] [expr {$x + $trunk_half - 0.2}] [expr {$top - 0.2}]
     }
+}
 
-    # Degeneration array, mirrored about the axis. Each switch sits on the
-    # axis, drain (a) to the left and source (b) to the right; a switch of
-    # several fingers is a column of one-finger devices. The gate lines run
-    # down over the tie columns and step out to the inverters below.
-    set strip_offset [expr {$short_l / 2.0 + 0.19}]
-    set gate_lines {0 1.15 -1.15}
-    set inverter_lines {0 3.5 -3.5}
-    set step_y [expr {$row(tap_low) - 0.8}]
-    set y $row(array)
-    foreach k {2 1 0} {
-        set fingers [lindex $size($stage,switch_ng) $k]
-        set unit_w [expr {[lindex $size($stage,switch_w) $k] / $fingers}]
-        set column [expr {$fingers * $unit_w + ($fingers - 1) * 1.24}]
-        lassign [band $stage $k] below above
-        set branch_y [expr {$y + $below}]
-        set centres {}
-        set centre [expr {$branch_y - $column / 2.0 + $unit_w / 2.0}]
-        for {set f 0} {$f < $fingers} {incr f} {
-            lappend centres $centre
-            device S${k}${f}_$stage sg13_lv_nmos 0 $centre 0 w $unit_w l $short_l nf 1 viagate 0
-            set centre [expr {$centre + $unit_w + 1.24}]
-        }
-        set low [lindex $centres 0]
-        set high [lindex $centres end]
-        gate_pad 0 [expr {$low - $unit_w / 2.0 - 0.14}] -1
-        foreach lower [lrange $centres 0 end-1] upper [lrange $centres 1 end] {
-            rect metal1 -0.13 [expr {$lower + $unit_w / 2.0 + 0.14}] 0.13 [expr {$upper - $unit_w / 2.0 - 0.14}]
-            foreach side {-1 1} {
-                set strip_x [expr {$side * $strip_offset}]
-                rect metal2 [expr {$strip_x - 0.1}] [expr {$lower + $unit_w / 2.0 - 0.1}] [expr {$strip_x + 0.1}] [expr {$upper - $unit_w / 2.0 + 0.1}]
+# Code buffers share one row at the bottom. Each A inverter takes a code pin;
+# an hf bit adds a B inverter to its left for the PMOS gates.
+set buffer_x(hf) {-2.5 1.5 5.5}
+set buffer_x(mf) {-4.0 0.0 4.0}
+
+proc gate_line {stage kind k} {
+    global buffer_x
+    set x [lindex $buffer_x($stage) $k]
+    return [expr {$kind eq "g" ? $x - 0.7 : $x - 2.255}]
+}
+
+# Transmission-gate branches of ctle_hf. Each row holds Ra, the NMOS over
+# the PMOS, and Rb. The gate strips alternate between a and b, so a joins a
+# metal2 band over the upper half of both devices and b one over the lower
+# half; the bands end on metal3 bars either side. The PMOS well is tied to a.
+proc hf_branches {} {
+    global size row geometry trunk_half gate_row short_l
+    set trunk $geometry(hf,trunk)
+    set bar_inner 7.0
+    set bar_outer 8.0
+    set head_edge 8.8
+    foreach k {0 1 2} {
+        set base [expr {$row(array) + $k * $gate_row}]
+        set yp [expr {$base + 3.6}]
+        set yn [expr {$yp + 6.0}]
+        set yc [expr {$yp + 3.0}]
+        set nf [lindex $size(hf,gate_ng) $k]
+        set unit [expr {[lindex $size(hf,gate_w) $k] / $nf}]
+        set last [expr {$nf * 0.255}]
+        set active [expr {$last + 0.15}]
+
+        device TGn${k}_hf sg13_lv_nmos 0 $yn 0 w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+        device TGp${k}_hf sg13_lv_pmos 0 $yp 0 w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+        foreach y [list $yn $yp] {
+            for {set strip 0} {$strip <= $nf} {incr strip} {
+                set x [expr {($strip - $nf / 2.0) * 0.51}]
+                if {$strip % 2 == 0} {
+                    via 1 [expr {$x - 0.1}] [expr {$y + 0.25}] [expr {$x + 0.1}] [expr {$y + 2.3}]
+                } else {
+                    via 1 [expr {$x - 0.1}] [expr {$y - 2.3}] [expr {$x + 0.1}] [expr {$y - 0.25}]
+                }
             }
+            rect metal2 [expr {-$bar_outer}] [expr {$y + 0.2}] [expr {$last + 0.15}] [expr {$y + 2.35}]
+            rect metal2 [expr {-$last - 0.15}] [expr {$y - 2.35}] $bar_outer [expr {$y - 0.2}]
+        }
+        foreach x1 [list [expr {-$bar_outer}] $bar_inner] x2 [list [expr {-$bar_inner}] $bar_outer] \
+            y1 [list [expr {$yp + 0.2}] [expr {$yp - 2.35}]] y2 [list [expr {$yn + 2.35}] [expr {$yn - 0.2}]] {
+            rect metal2 $x1 $y1 $x2 $y2
+            via 2 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
         }
 
-        # gate up, across to its line and down to the inverter
-        set line [lindex $gate_lines $k]
-        set inverter_line [lindex $inverter_lines $k]
-        set gate_top [expr {$high + $unit_w / 2.0}]
-        rect metal1 -0.15 [expr {$gate_top + 0.14}] 0.15 [expr {$gate_top + 0.6}]
-        via 1 -0.1 [expr {$gate_top + 0.32}] 0.1 [expr {$gate_top + 0.52}]
-        rect metal2 [expr {min(0, $line) - 0.25}] [expr {$gate_top + 0.25}] [expr {max(0, $line) + 0.25}] [expr {$gate_top + 0.65}]
-        via 2 [expr {$line - 0.1}] [expr {$gate_top + 0.35}] [expr {$line + 0.1}] [expr {$gate_top + 0.55}]
-        rect metal3 [expr {$line - 0.25}] $step_y [expr {$line + 0.25}] [expr {$gate_top + 0.65}]
-        rect metal3 [expr {min($line, $inverter_line) - 0.25}] $step_y [expr {max($line, $inverter_line) + 0.25}] [expr {$step_y + 0.5}]
-        rect metal3 [expr {$inverter_line - 0.25}] [expr {$row(inv_mid) - 0.3}] [expr {$inverter_line + 0.25}] [expr {$step_y + 0.5}]
+        # well tie to a, on the left of the PMOS
+        rect nwell [expr {-$active - 1.4}] [expr {$yp - 2.81}] [expr {-$active}] [expr {$yp + 2.81}]
+        ntap [expr {-$active - 1.1}] [expr {$yp - 1.5}] [expr {-$active - 0.5}] [expr {$yp + 1.5}]
+        via 1 [expr {-$active - 0.95}] [expr {$yp + 0.3}] [expr {-$active - 0.65}] [expr {$yp + 1.4}]
 
-        # branch halves, inner ends to the switch, outer ends to the trunks
-        set length [drawn_length $stage $k]
-        set span [expr {$length + 0.86}]
-        set width $size($stage,branch_w)
+        # gates: g on the NMOS top bar, h on the PMOS bottom bar, each bar
+        # drawn out to its line from the buffers
+        foreach kind {g h} y [list [expr {$yn + 2.64}] [expr {$yp - 2.8}]] direction {1 -1} {
+            set line [gate_line hf $kind $k]
+            set low [expr {min($line - 0.15, -$last)}]
+            set high [expr {max($line + 0.15, $last)}]
+            rect metal1 $low $y $high [expr {$y + 0.16}]
+            set edge [expr {$direction > 0 ? $y + 0.16 : $y}]
+            set cut [gate_stub $line $edge $direction]
+            rect metal3 [expr {$line - 0.15}] $row(inv_mid) [expr {$line + 0.15}] [expr {$cut + 0.15}]
+        }
+
+        # substrate tie over the NMOS
+        ptap -6.6 [expr {$yn + 3.45}] 6.6 [expr {$yn + 3.95}]
+
+        # Ra and Rb, inner heads to the bars, outer heads to the trunks
+        set width [lindex $size(hf,branch_w) $k]
+        set length [lindex $size(hf,branch_l) $k]
+        set head_half [expr {$width / 2.0 - 0.07}]
+        set res_x [expr {$head_edge + 0.425 + $length / 2.0}]
         foreach side {-1 1} name {a b} {
-            set res_x [expr {$side * ($branch_end - $span / 2.0)}]
-            set inner [expr {$res_x - $side * ($length / 2.0 + 0.055)}]
-            set inner_far [expr {$res_x - $side * ($length / 2.0 + 0.425)}]
-            set outer [expr {$res_x + $side * ($length / 2.0 + 0.055)}]
-            set outer_far [expr {$res_x + $side * ($length / 2.0 + 0.425)}]
-            device R${name}${k}_$stage rppd $res_x $branch_y 90 w $width l $length bar 0 guard 0
-            rect metal2 $inner [expr {$branch_y - 0.2}] [expr {$side * ($strip_offset - 0.1)}] [expr {$branch_y + 0.2}]
-            if {[folded $stage $k]} {
-                # second segment one row down, joined at the outer heads and
-                # taken from its inner head to the trunk on metal4
-                set return_y [expr {$branch_y - [fold_pitch $stage]}]
-                device R${name}${k}_${stage}_return rppd $res_x $return_y 90 w $width l $length bar 0 guard 0
-                rect metal2 $outer [expr {$return_y - 0.3}] $outer_far [expr {$branch_y + 0.3}]
-                via 2 [expr {min($inner, $inner_far) + 0.085}] [expr {$return_y - 0.5}] [expr {max($inner, $inner_far) - 0.085}] [expr {$return_y + 0.5}]
-                via 3 [expr {min($inner, $inner_far) + 0.085}] [expr {$return_y - 0.4}] [expr {max($inner, $inner_far) - 0.085}] [expr {$return_y + 0.4}]
-                rect metal4 [expr {($inner + $inner_far) / 2.0}] [expr {$return_y - 0.6}] [expr {$side * ($trunk + 0.5)}] [expr {$return_y + 0.6}]
-                continue
-            }
-            via 2 [expr {min($outer, $outer_far) + 0.085}] [expr {$branch_y - 0.5}] [expr {max($outer, $outer_far) - 0.085}] [expr {$branch_y + 0.5}]
-            rect metal3 $outer [expr {$branch_y - 0.6}] [expr {$side * ($trunk + 0.5)}] [expr {$branch_y + 0.6}]
-            via 3 [expr {$side * $trunk - 0.3}] [expr {$branch_y - 0.4}] [expr {$side * $trunk + 0.3}] [expr {$branch_y + 0.4}]
+            device R${name}${k}_hf rppd [expr {$side * $res_x}] $yc 90 w $width l $length bar 0 guard 0
+            lassign [head [expr {$side * $res_x}] $length [expr {-$side}]] inner_low inner_high
+            lassign [head [expr {$side * $res_x}] $length $side] outer_low outer_high
+            rect metal2 [expr {$side > 0 ? $bar_inner + 0.5 : $inner_low}] [expr {$yc - $head_half}] \
+                [expr {$side > 0 ? $inner_high : -$bar_inner - 0.5}] [expr {$yc + $head_half}]
+            rect metal2 [expr {$side > 0 ? $outer_low : -$trunk - 1.3}] [expr {$yc - $head_half}] \
+                [expr {$side > 0 ? $trunk + 1.3 : $outer_high}] [expr {$yc + $head_half}]
+            rect metal2 [expr {$side * $trunk - 1.3}] [expr {$yc - 1.3}] [expr {$side * $trunk + 1.3}] [expr {$yc + 1.3}]
+            vias 2 4 [expr {$side * $trunk - 1.2}] [expr {$yc - 1.2}] [expr {$side * $trunk + 1.2}] [expr {$yc + 1.2}]
         }
-        set y [expr {$branch_y + $above}]
     }
+}
 
-    # tie columns beside the switches, from the lower tap strip up to Rs
-    ptap [expr {-$tie_outer}] $row(tap_low) [expr {-$tie_inner}] [expr {$y - 0.8}]
-    ptap $tie_inner $row(tap_low) $tie_outer [expr {$y - 0.8}]
-
-    # Rs across the axis
-    set rs_l $size($stage,rs_l)
-    set rs_y [expr {$y + $size($stage,rs_w) / 2.0}]
-    device Rs_$stage rppd 0 $rs_y 90 w $size($stage,rs_w) l $rs_l bar 0 guard 0
+# Rs across the axis and the two Cs halves above it. XCsb (top plate sn) is
+# the lower half and XCsa (top plate sp) the upper one. Each bottom plate
+# runs out on metal5 into one trunk, and each top plate on TopMetal1 over
+# the other trunk, where it lands through TopVia1.
+proc hf_degeneration {} {
+    global size geometry hf_rs_y hf_cap_low hf_cap_pitch
+    set trunk $geometry(hf,trunk)
+    set rs_l $size(hf,rs_l)
+    set head_half [expr {$size(hf,rs_w) / 2.0 - 0.07}]
+    device Rs_hf rppd 0 $hf_rs_y 90 w $size(hf,rs_w) l $rs_l bar 0 guard 0
     foreach side {-1 1} {
-        set outer [expr {$side * ($rs_l / 2.0 + 0.055)}]
-        set outer_far [expr {$side * ($rs_l / 2.0 + 0.425)}]
-        via 2 [expr {min($outer, $outer_far) + 0.085}] [expr {$rs_y - 0.5}] [expr {max($outer, $outer_far) - 0.085}] [expr {$rs_y + 0.5}]
-        rect metal3 $outer [expr {$rs_y - 0.6}] [expr {$side * ($trunk + 0.5)}] [expr {$rs_y + 0.6}]
-        via 3 [expr {$side * $trunk - 0.3}] [expr {$rs_y - 0.4}] [expr {$side * $trunk + 0.3}] [expr {$rs_y + 0.4}]
+        lassign [head 0 $rs_l $side] low high
+        rect metal2 [expr {$side > 0 ? $low : -$trunk - 1.3}] [expr {$hf_rs_y - $head_half}] \
+            [expr {$side > 0 ? $trunk + 1.3 : $high}] [expr {$hf_rs_y + $head_half}]
+        rect metal2 [expr {$side * $trunk - 1.3}] [expr {$hf_rs_y - 1.3}] [expr {$side * $trunk + 1.3}] [expr {$hf_rs_y + 1.3}]
+        vias 2 4 [expr {$side * $trunk - 1.2}] [expr {$hf_rs_y - 1.2}] [expr {$side * $trunk + 1.2}] [expr {$hf_rs_y + 1.2}]
     }
 
-    # Cs halves: XCsa (top plate sp) on the left, XCsb (top plate sn) on the
-    # right. Each bottom plate crosses on metal5 to the far trunk, where the
-    # other half's top plate lands on it through TopVia1.
-    set cs $size($stage,cs)
-    set rs_top [expr {$rs_y + $size($stage,rs_w) / 2.0}]
-    if {$caps_above} {
-        set cap_y [expr {($rs_top + $row(tap_mid)) / 2.0}]
-    } else {
-        set cap_y [expr {($row(array) + $rs_top) / 2.0}]
+    set cs $size(hf,cs)
+    set plate [expr {$cs / 2.0 + 0.6}]
+    foreach name {Csb Csa} index {0 1} bottom_side {-1 1} {
+        set y [expr {$hf_cap_low + $plate + $index * $hf_cap_pitch}]
+        device X${name}_hf cap_cmim 0 $y 0 w $cs l $cs
+        rect metal5 [expr {$bottom_side * $trunk}] [expr {$y - $plate}] [expr {$bottom_side * ($plate - 0.1)}] [expr {$y + $plate}]
+        set top_x [expr {-$bottom_side * $trunk}]
+        rect metal6 0 [expr {$y - 4.0}] [expr {$top_x - $bottom_side * 1.0}] [expr {$y + 4.0}]
+        topvia [expr {$top_x - 1.0}] [expr {$y - 3.4}] [expr {$top_x + 1.0}] [expr {$y + 3.4}]
     }
-    device XCsa_$stage cap_cmim [expr {-$cap_x}] $cap_y 0 w $cs l $cs
-    device XCsb_$stage cap_cmim $cap_x $cap_y 0 w $cs l $cs
-    set plate_inner [expr {$cap_x - $cs / 2.0 - 0.6}]
-    set plate_half [expr {$cs / 2.0 + 0.6}]
+}
 
-    # Above the array, the bridges pass below and above the halves, one from
-    # each bottom plate, and each top plate comes down to its bridge over its
-    # own trunk.
-    if {$caps_above} {
-        foreach side {-1 1} direction {-1 1} {
-            set bridge_y [expr {$cap_y + $direction * ($plate_half + 2.1)}]
-            set x [expr {$side * $trunk}]
-            set plate_x [expr {-$side * $cap_x}]
-            rect metal5 [expr {$plate_x - $side * 1.5}] $bridge_y [expr {$plate_x + $side * 1.5}] $cap_y
-            rect metal5 [expr {$plate_x - $side * 1.5}] [expr {$bridge_y - 1.5}] [expr {$side * ($trunk + 0.8)}] [expr {$bridge_y + 1.5}]
-            via 4 [expr {$x - 0.3}] [expr {$bridge_y - 1.3}] [expr {$x + 0.3}] [expr {$bridge_y - 0.7}]
-            rect metal6 $x [expr {$cap_y - 1.0}] [expr {$side * $cap_x}] [expr {$cap_y + 1.0}]
-            rect metal6 [expr {$x - 1.0}] $cap_y [expr {$x + 1.0}] [expr {$bridge_y - $direction * 0.4}]
-            rect metal6 [expr {$x - 1.0}] [expr {$bridge_y - 0.4}] [expr {$x + 1.0}] [expr {$bridge_y + 1.6}]
-            rect via5 [expr {$x - 0.5}] [expr {$bridge_y + 0.1}] [expr {$x + 0.5}] [expr {$bridge_y + 1.1}]
+# Rs string of ctle_mf, mirrored about the axis: from the axis out, the mid
+# bar, then a cell per bit (its switch under its segment) between node bars,
+# then R0 and the bus to the trunk. A switch's strips alternate between the
+# node bars either side of its cell: the outer node joins a metal2 band over
+# the upper half of the strips, the inner node one over the lower half.
+set cell_half 5.85
+set node_bar 0.6
+set cell_pitch [expr {2 * $cell_half + 2 * $node_bar}]
+
+proc mf_cell_x {k} {
+    global cell_half node_bar cell_pitch
+    return [expr {$node_bar + $cell_half + (3 - $k) * $cell_pitch}]
+}
+
+proc mf_string {} {
+    global size row geometry trunk_half short_l mf_switch mf_string mf_bus mf_top
+    global cell_half node_bar cell_pitch
+    set trunk $geometry(mf,trunk)
+    set nf $size(mf,switch_ng)
+    set unit [expr {$size(mf,switch_w) / $nf}]
+    set last [expr {$nf * 0.255}]
+    set width $size(mf,string_w)
+    set head_half [expr {$width / 2.0 - 0.07}]
+    set ys $mf_switch
+    set yr $mf_string
+    set bar_low [expr {$ys - 2.35}]
+    set bar_high [expr {$yr + $head_half}]
+
+    # node bars, metal2 under metal3
+    for {set index -3} {$index <= 3} {incr index} {
+        set x [expr {$index * $cell_pitch}]
+        rect metal2 [expr {$x - $node_bar}] $bar_low [expr {$x + $node_bar}] $bar_high
+        via 2 [expr {$x - $node_bar + 0.15}] [expr {$bar_low + 0.15}] [expr {$x + $node_bar - 0.15}] [expr {$bar_high - 0.15}]
+    }
+
+    foreach side {-1 1} half {p n} {
+        foreach k {1 2 3} {
+            set xc [expr {$side * [mf_cell_x $k]}]
+            set outer_bar [expr {$xc + $side * ($cell_half + $node_bar)}]
+            set inner_bar [expr {$xc - $side * ($cell_half + $node_bar)}]
+
+            # switch and its bands
+            device S${k}${half}_mf sg13_lv_nmos $xc $ys 0 w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+            for {set strip 0} {$strip <= $nf} {incr strip} {
+                set x [expr {$xc + ($strip - $nf / 2.0) * 0.51}]
+                if {$strip % 2 == 0} {
+                    via 1 [expr {$x - 0.1}] [expr {$ys + 0.25}] [expr {$x + 0.1}] [expr {$ys + 2.3}]
+                } else {
+                    via 1 [expr {$x - 0.1}] [expr {$ys - 2.3}] [expr {$x + 0.1}] [expr {$ys - 0.25}]
+                }
+            }
+            rect metal2 $outer_bar [expr {$ys + 0.2}] [expr {$xc - $side * ($last + 0.15)}] [expr {$ys + 2.35}]
+            rect metal2 $inner_bar [expr {$ys - 2.35}] [expr {$xc + $side * ($last + 0.15)}] [expr {$ys - 0.2}]
+
+            # segment over the switch, heads out to both bars
+            set length [lindex $size(mf,string_l) $k]
+            device R${k}${half}_mf rppd $xc $yr 90 w $width l $length bar 0 guard 0
+            foreach end [list $side [expr {-$side}]] bar [list $outer_bar $inner_bar] {
+                lassign [head $xc $length $end] low high
+                rect metal2 [expr {min($low, $bar)}] [expr {$yr - $head_half}] [expr {max($high, $bar)}] [expr {$yr + $head_half}]
+            }
+
+            # gate stub down to the line of its bit
+            set cut [gate_stub $xc [expr {$ys - 2.8}] -1 0]
+            set line [mf_line [expr {$k - 1}]]
+            rect metal2 [expr {$xc - 0.15}] [expr {$line - 0.15}] [expr {$xc + 0.15}] $cut
+            via 2 [expr {$xc - 0.1}] [expr {$line - 0.1}] [expr {$xc + 0.1}] [expr {$line + 0.1}]
         }
-    } else {
-        foreach side {-1 1} offset {4.0 -4.0} {
-            set bridge_y [expr {$cap_y + $offset}]
-            set x [expr {$side * $trunk}]
-            rect metal5 [expr {-$side * ($plate_inner + 0.1)}] [expr {$bridge_y - 1.5}] [expr {$side * ($trunk + 0.8)}] [expr {$bridge_y + 1.5}]
-            via 4 [expr {$x - 0.3}] [expr {$bridge_y - 1.3}] [expr {$x + 0.3}] [expr {$bridge_y - 0.7}]
-            rect metal6 [expr {$side * ($cap_x - $cs / 4.0)}] [expr {$bridge_y - 0.4}] [expr {$side * ($trunk - 0.9)}] [expr {$bridge_y + 1.6}]
-            rect via5 [expr {$x - 0.5}] [expr {$bridge_y + 0.1}] [expr {$x + 0.5}] [expr {$bridge_y + 1.1}]
+
+        # R0 from the outermost bar to the bus
+        set length [lindex $size(mf,string_l) 0]
+        set bar [expr {$side * 3 * $cell_pitch}]
+        set x [expr {$bar + $side * ($node_bar + 0.8 + 0.425 + $length / 2.0)}]
+        device R0${half}_mf rppd $x $yr 90 w $width l $length bar 0 guard 0
+        lassign [head $x $length [expr {-$side}]] low high
+        rect metal2 [expr {min($low, $bar)}] [expr {$yr - $head_half}] [expr {max($high, $bar)}] [expr {$yr + $head_half}]
+        lassign [head $x $length $side] low high
+        set column [expr {$side > 0 ? $low + 1.9 : $high - 1.9}]
+        rect metal2 [expr {min($low, $column)}] [expr {$yr - $head_half}] [expr {max($high, $column)}] [expr {$mf_top}]
+        via 2 [expr {min($low, $column) + 0.15}] [expr {$yr - $head_half + 0.15}] [expr {max($high, $column) - 0.15}] [expr {$mf_top - 0.15}]
+        via 3 [expr {min($low, $column) + 0.15}] [expr {$mf_bus + 0.15}] [expr {max($high, $column) - 0.15}] [expr {$mf_top - 0.15}]
+    }
+}
+
+proc mf_line {k} {
+    global mf_switch
+    return [expr {$mf_switch - 4.0 - 0.8 * (2 - $k)}]
+}
+
+# Gate lines of the string under its switches, fed from the buffers below the
+# shelf capacitor. A riser stays on metal3 up to the lowest line and crosses
+# the others on metal2.
+proc mf_lines {} {
+    global buffer_x row mf_tap
+    ptap -34.0 $mf_tap 34.0 [expr {$mf_tap + 0.5}]
+    foreach k {0 1 2} {
+        set line [mf_line $k]
+        set reach [expr {[mf_cell_x [expr {$k + 1}]] + 0.3}]
+        rect metal3 [expr {-$reach}] [expr {$line - 0.15}] $reach [expr {$line + 0.15}]
+        set x [expr {[lindex $buffer_x(mf) $k] - 0.255}]
+        set lowest [mf_line 0]
+        if {$k == 0} {
+            rect metal3 [expr {$x - 0.15}] $row(inv_mid) [expr {$x + 0.15}] $line
+        } else {
+            set turn [expr {$lowest - 0.6}]
+            rect metal3 [expr {$x - 0.15}] $row(inv_mid) [expr {$x + 0.15}] [expr {$turn + 0.15}]
+            via 2 [expr {$x - 0.1}] [expr {$turn - 0.1}] [expr {$x + 0.1}] [expr {$turn + 0.1}]
+            rect metal2 [expr {$x - 0.15}] [expr {$turn - 0.15}] [expr {$x + 0.15}] [expr {$line + 0.15}]
+            via 2 [expr {$x - 0.1}] [expr {$line - 0.1}] [expr {$x + 0.1}] [expr {$line + 0.1}]
         }
     }
+}
 
-    # code inverters below the array, each drain under the foot of its gate line
-    set inv_n $row(inv_n)
-    set inv_p $row(inv_p)
-    set inv_mid $row(inv_mid)
+# Shelf capacitor of ctle_mf in two rows of four units. The upper row has
+# its top plates on ca and its bottom plates on cb, the lower row the
+# reverse. Between the rows run two metal5 lanes on metal4 (cb for the upper
+# bottom plates, ca for the lower) and two TopMetal1 lanes (ca for the upper
+# top plates, cb for the lower). The ca lanes meet at the left end and the cb
+# lanes at the right, where each rises on TopMetal1 to its shelf resistor.
+proc mf_shelf {} {
+    global size row mf_cap_low mf_cap_high cc_lane mf_bus mf_top geometry trunk_half
+    set cc $size(mf,cc)
+    set plate [expr {$cc / 2.0 + 0.6}]
+    set mim [expr {$cc / 2.0}]
+    set pitch [expr {2 * $plate + 0.6}]
+    set edge [expr {2 * $pitch}]
+    set end_inner [expr {$edge + 0.6}]
+    set end_outer [expr {$edge + 5.1}]
+    set lane_a [expr {$mf_cap_high - $mim + 0.2 - 1.64}]
+    set lane_b [expr {$mf_cap_low + $mim - 0.2 + 1.64}]
+    set tm_lane 3.1
+
+    # units; the odd ones of the schematic have ca on top
+    set unit 1
+    foreach column {-1.5 -0.5 0.5 1.5} {
+        set x [expr {$column * $pitch}]
+        device XCc${unit}_mf cap_cmim $x $mf_cap_high 0 w $cc l $cc
+        rect metal6 [expr {$x - 8.0}] [expr {$lane_a - 0.1}] [expr {$x + 8.0}] [expr {$mf_cap_high - $mim + 0.9}]
+        incr unit
+        device XCc${unit}_mf cap_cmim $x $mf_cap_low 0 w $cc l $cc
+        rect metal6 [expr {$x - 8.0}] [expr {$mf_cap_low + $mim - 0.9}] [expr {$x + 8.0}] [expr {$lane_b + 0.1}]
+        incr unit
+    }
+
+    # bottom plate lanes, cb under the upper row and ca over the lower
+    set cb_low [expr {$mf_cap_high - $plate - $cc_lane}]
+    set cb_high [expr {$mf_cap_high - $plate}]
+    set ca_low [expr {$mf_cap_low + $plate}]
+    set ca_high [expr {$mf_cap_low + $plate + $cc_lane}]
+    foreach x1 [list [expr {-$edge}] [expr {-$end_outer}]] x2 [list $end_outer $edge] \
+        y1 [list $cb_low $ca_low] y2 [list $cb_high $ca_high] {
+        rect metal4 $x1 $y1 $x2 $y2
+        rect metal5 $x1 $y1 $x2 $y2
+        via 4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    }
+    foreach side {-1 1} {
+        set x1 [expr {$side * $end_inner}]
+        set x2 [expr {$side * $end_outer}]
+        rect metal5 $x1 $ca_low $x2 $cb_high
+    }
+
+    # top plate lanes, ca under the upper row and cb over the lower
+    rect metal6 [expr {-$end_outer}] [expr {$lane_a - $tm_lane}] [expr {$edge - 1.2}] $lane_a
+    rect metal6 [expr {-$edge + 1.2}] $lane_b $end_outer [expr {$lane_b + $tm_lane}]
+    topvia [expr {-$end_outer + 0.4}] [expr {$lane_a - $tm_lane + 0.4}] [expr {-$end_inner - 0.5}] [expr {$lane_a - 0.4}]
+    topvia [expr {$end_inner + 0.5}] [expr {$lane_b + 0.4}] [expr {$end_outer - 0.4}] [expr {$lane_b + $tm_lane - 0.4}]
+
+    # Rca and Rcb, top heads into the bus, bottom heads down to the risers
+    set width $size(mf,shelf_w)
+    set length $size(mf,shelf_l)
+    set head_half [expr {$width / 2.0 - 0.07}]
+    set x_res [expr {($end_inner + $end_outer) / 2.0}]
+    set y_res [expr {$mf_bus + 0.8 - 0.425 - $length / 2.0}]
+    set head_low [expr {$y_res - $length / 2.0 - 0.055}]
+    set head_high [expr {$y_res + $length / 2.0 + 0.055}]
+    set pad_low [expr {$head_low - 3.6}]
+    foreach side {-1 1} name {a b} start [list [expr {$lane_a - $tm_lane}] $lane_b] {
+        set x [expr {$side * $x_res}]
+        device Rc${name}_mf rppd $x $y_res 0 w $width l $length bar 0 guard 0
+        rect metal2 [expr {$x - $head_half}] $head_high [expr {$x + $head_half}] $mf_top
+        vias 2 4 [expr {$x - $head_half + 0.15}] [expr {$mf_bus + 0.15}] [expr {$x + $head_half - 0.15}] [expr {$mf_top - 0.15}]
+        rect metal2 [expr {$x - $head_half}] $pad_low [expr {$x + $head_half}] $head_low
+        vias 2 5 [expr {$x - $head_half + 0.15}] [expr {$pad_low + 0.15}] [expr {$x + $head_half - 0.15}] [expr {$head_low - 0.6}]
+        topvia [expr {$side * $end_inner + $side * 0.5}] [expr {$pad_low + 0.5}] [expr {$side * $end_outer - $side * 0.4}] [expr {$head_low - 1.0}]
+        rect metal6 [expr {$side * $end_inner}] $start [expr {$side * $end_outer}] [expr {$head_low - 0.6}]
+    }
+
+    # bus from the trunks out to the shelf resistors
+    foreach side {-1 1} {
+        set x1 [expr {$side * ($geometry(mf,trunk) - $trunk_half)}]
+        set x2 [expr {$side * ($x_res + $width / 2.0)}]
+        rect metal3 $x1 $mf_bus $x2 $mf_top
+        rect metal4 $x1 $mf_bus $x2 $mf_top
+        via 3 [expr {min($x1, $x2) + 0.2}] [expr {$mf_bus + 0.2}] [expr {max($x1, $x2) - 0.2}] [expr {$mf_top - 0.2}]
+    }
+}
+
+# One code inverter: PMOS over NMOS, gates joined on metal1, output on the
+# left strip, input stub to a metal3 pad on the right
+proc inverter {name x stage} {
+    global row size short_l
     set pw $size($stage,inv_pw)
     set nw $size($stage,inv_nw)
-    set inverters {}
+    device IP${name}_$stage sg13_lv_pmos $x $row(inv_p) 0 w $pw l $short_l nf 1 viagate 0
+    device IN${name}_$stage sg13_lv_nmos $x $row(inv_n) 0 w $nw l $short_l nf 1 viagate 0
+    gate_pad $x [expr {$row(inv_p) + $pw / 2.0 + 0.14}] 1
+    gate_pad $x [expr {$row(inv_n) - $nw / 2.0 - 0.14}] -1
+    rect metal1 [expr {$x - 0.13}] [expr {$row(inv_n) + $nw / 2.0 + 0.14}] [expr {$x + 0.13}] [expr {$row(inv_p) - $pw / 2.0 - 0.14}]
+
+    # drains joined and taken up to metal3
+    set out [expr {$x - 0.255}]
+    rect metal2 [expr {$out - 0.1}] $row(inv_n) [expr {$out + 0.1}] $row(inv_p)
+    rect metal2 [expr {$out - 0.2}] [expr {$row(inv_mid) - 0.25}] [expr {$out + 0.2}] [expr {$row(inv_mid) + 0.25}]
+    via 2 [expr {$out - 0.1}] [expr {$row(inv_mid) - 0.15}] [expr {$out + 0.1}] [expr {$row(inv_mid) + 0.15}]
+
+    # sources to the vss ring and the buffer vdd rail
+    set source [expr {$x + 0.255}]
+    rect metal2 [expr {$source - 0.1}] 0.05 [expr {$source + 0.1}] $row(inv_n)
+    via 1 [expr {$source - 0.1}] 0.15 [expr {$source + 0.1}] 0.35
+    rect metal2 [expr {$source - 0.1}] $row(inv_p) [expr {$source + 0.1}] [expr {$row(vdd_low) + 0.3}]
+
+    # input
+    rect metal1 [expr {$x - 0.13}] [expr {$row(inv_mid) - 0.2}] [expr {$x + 1.1}] [expr {$row(inv_mid) + 0.2}]
+    stack [expr {$x + 0.9}] $row(inv_mid) 1 3
+}
+
+proc buffers {stage} {
+    global buffer_x row size
+    set xs {}
     foreach k {0 1 2} {
-        set line [lindex $inverter_lines $k]
-        set x [expr {$line + $strip_offset}]
-        lappend inverters $x
-        device IP${k}_$stage sg13_lv_pmos $x $inv_p 0 w $pw l $short_l nf 1 viagate 0
-        device IN${k}_$stage sg13_lv_nmos $x $inv_n 0 w $nw l $short_l nf 1 viagate 0
-        gate_pad $x [expr {$inv_p + $pw / 2.0 + 0.14}] 1
-        gate_pad $x [expr {$inv_n - $nw / 2.0 - 0.14}] -1
-        rect metal1 [expr {$x - 0.13}] [expr {$inv_n + $nw / 2.0 + 0.14}] [expr {$x + 0.13}] [expr {$inv_p - $pw / 2.0 - 0.14}]
-
-        # drains up to the gate line
-        rect metal2 [expr {$line - 0.1}] $inv_n [expr {$line + 0.1}] $inv_p
-        rect metal2 [expr {$line - 0.2}] [expr {$inv_mid - 0.25}] [expr {$line + 0.2}] [expr {$inv_mid + 0.25}]
-        via 2 [expr {$line - 0.1}] [expr {$inv_mid - 0.15}] [expr {$line + 0.1}] [expr {$inv_mid + 0.15}]
-
-        # sources to the vss ring and the inverter vdd rail
-        set source_x [expr {$x + $strip_offset}]
-        rect metal2 [expr {$source_x - 0.1}] 0.05 [expr {$source_x + 0.1}] $inv_n
-        via 1 [expr {$source_x - 0.1}] 0.15 [expr {$source_x + 0.1}] 0.35
-        rect metal2 [expr {$source_x - 0.1}] $inv_p [expr {$source_x + 0.1}] [expr {$row(vdd_low) + 0.3}]
-
-        # code input down to its pin on the bottom edge
-        rect metal1 [expr {$x - 0.13}] [expr {$inv_mid - 0.2}] [expr {$x + 1.1}] [expr {$inv_mid + 0.2}]
-        stack [expr {$x + 0.9}] $inv_mid 1 3
-        rect metal3 [expr {$x + 0.65}] 0 [expr {$x + 1.15}] [expr {$inv_mid + 0.2}]
+        set x [lindex $buffer_x($stage) $k]
+        inverter A$k $x $stage
+        lappend xs $x
+        rect metal3 [expr {$x + 0.65}] 0 [expr {$x + 1.15}] [expr {$row(inv_mid) + 0.2}]
         pin $stage$k metal3 [expr {$x + 0.65}] 0 [expr {$x + 1.15}] 0.5
+        if {$stage eq "hf"} {
+            set left [expr {$x - 2.0}]
+            inverter B$k $left $stage
+            lappend xs $left
+            rect metal3 [expr {$x - 1.3}] [expr {$row(inv_mid) - 0.2}] [expr {$x - 0.105}] [expr {$row(inv_mid) + 0.2}]
+        }
     }
-    set well_left [expr {[tcl::mathfunc::min {*}$inverters] - 1.2}]
-    set well_right [expr {[tcl::mathfunc::max {*}$inverters] + 1.6}]
-    rect nwell $well_left [expr {$inv_p - $pw / 2.0 - 0.41}] $well_right [expr {$inv_p + 2.1}]
-    ntap [expr {$well_left + 0.3}] [expr {$inv_p + 1.2}] [expr {$well_right - 0.3}] [expr {$inv_p + 1.8}]
-    rect metal2 [expr {-$cap_edge - 1.8}] $row(vdd_low) [expr {$cap_edge + 1.8}] [expr {$row(vdd_low) + 0.6}]
+    set pw $size($stage,inv_pw)
+    set well_left [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
+    set well_right [expr {[tcl::mathfunc::max {*}$xs] + 1.6}]
+    rect nwell $well_left [expr {$row(inv_p) - $pw / 2.0 - 0.41}] $well_right [expr {$row(inv_p) + 2.1}]
+    ntap [expr {$well_left + 0.3}] [expr {$row(inv_p) + 1.2}] [expr {$well_right - 0.3}] [expr {$row(inv_p) + 1.8}]
     for {set x [expr {$well_left + 0.6}]} {$x < $well_right - 0.6} {set x [expr {$x + 1.0}]} {
         via 1 [expr {$x - 0.1}] [expr {$row(vdd_low) + 0.2}] [expr {$x + 0.1}] [expr {$row(vdd_low) + 0.4}]
     }
@@ -583,22 +778,42 @@ proc stage {stage} {
 
 # Block: ctle_hf on the left, ctle_mf on the right, sharing a tap column
 
-load eq_core
-set hf [stage_geometry hf]
-set mf [stage_geometry mf]
-set x_hf [dict get $hf half]
-set x_mf [expr {2 * [dict get $hf half] + [dict get $mf half] - 0.8}]
-set width [expr {$x_mf + [dict get $mf half]}]
+set geometry(hf,trunk_bottom) [expr {$row(array) + 3.6 + 3.0 - 1.0}]
+set geometry(mf,trunk_bottom) $mf_bus
 
+load eq_core
+set x_hf $geometry(hf,half)
+set x_mf [expr {2 * $geometry(hf,half) + $geometry(mf,half) - 0.8}]
+set width [expr {$x_mf + $geometry(mf,half)}]
+set x_mid [expr {2 * $geometry(hf,half) - 0.4}]
+
+puts "eq_core: drawing ctle_hf"
 set ax $x_hf
-stage hf
+stage_core hf
+hf_branches
+hf_degeneration
+buffers hf
+
+puts "eq_core: drawing ctle_mf"
 set ax $x_mf
-stage mf
+stage_core mf
+mf_string
+mf_lines
+mf_shelf
+buffers mf
 set ax 0
 
 # ring ends
 ptap 0 0 $width 0.5
 ptap 0 $row(top) $width $height
+
+# vdd: hf columns from the top rail down to the buffer rail, which runs
+# under both stages
+rect metal2 0.8 $row(vdd_low) [expr {$x_mf + 6.0}] [expr {$row(vdd_low) + 0.6}]
+foreach x [list 1.7 [expr {2 * $x_hf - 1.7}]] {
+    rect metal4 [expr {$x - 0.5}] [expr {$row(vdd_low) - 0.1}] [expr {$x + 0.5}] [expr {$row(top) - 0.5}]
+    vias 2 4 [expr {$x - 0.3}] [expr {$row(vdd_low) + 0.1}] [expr {$x + 0.3}] [expr {$row(vdd_low) + 0.5}]
+}
 
 # hf inputs from the left edge
 foreach name {inp inn} line [list $row(gate_a) $row(gate_b)] {
@@ -607,8 +822,8 @@ foreach name {inp inn} line [list $row(gate_a) $row(gate_b)] {
 }
 
 # hf outputs down to the mf gate lines
-set mid_p [expr {$x_mf - 13.5}]
-set mid_n [expr {$x_mf - 12.0}]
+set mid_p [expr {$x_mf - 20.0}]
+set mid_n [expr {$x_mf - 18.5}]
 foreach net {midp midn} x [list $mid_p $mid_n] from [list $row(out_p) $row(out_n)] to [list $row(gate_a) $row(gate_b)] {
     rect metal3 $x_hf $from [expr {$x + 0.3}] [expr {$from + 0.5}]
     rect metal3 $x $to $x_mf [expr {$to + 0.5}]
@@ -628,11 +843,10 @@ foreach name {outp outn} line [list $row(out_p) $row(out_n)] {
     pin $name metal3 [expr {$width - 0.5}] $line $width [expr {$line + 0.5}]
 }
 
-# bias line and supplies
-rect metal3 0 $row(nbias) $width [expr {$row(nbias) + 0.5}]
-pin nbias metal3 0 $row(nbias) 0.5 [expr {$row(nbias) + 0.5}]
-pin vdd metal3 0.5 $row(vdd) 2.5 [expr {$row(vdd) + 2.5}]
-pin vss metal1 0.5 0.07 2.5 0.43
+# bias and supplies, labelled between the stages
+pin nbias metal3 0 [expr {$row(nbias) - 0.3}] 0.5 [expr {$row(nbias) + 0.3}]
+pin vdd metal3 [expr {$x_mid - 1.0}] [expr {$row(vdd) + 0.3}] [expr {$x_mid + 1.0}] [expr {$row(vdd) + 2.2}]
+pin vss metal3 [expr {$x_mid - 1.0}] [expr {$row(vss) + 0.3}] [expr {$x_mid + 1.0}] [expr {$row(vss) + 1.7}]
 
 puts "eq_core: [format %.2f $width] x [format %.2f $height] um, written to $gds_out"
 gds write $gds_out
