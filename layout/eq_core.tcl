@@ -650,8 +650,16 @@ proc mf_shelf {} {
     set mim [expr {$cc / 2.0}]
     set pitch [expr {2 * $plate + 0.6}]
     set edge [expr {2 * $pitch}]
-    set end_inner [expr {$edge + 0.6}]
-    set end_outer [expr {$edge + 5.1}]
+    set tab [expr {0.3 * $cc}]
+
+    # The end blocks and shelf resistors keep their places whatever the
+    # unit size, so that they stay clear of the string.
+    set x_res [expr {$geometry(mf,half) - 6.5}]
+    set end_inner [expr {$x_res - 2.2}]
+    set end_outer [expr {$x_res + 2.3}]
+    if {$edge + 0.6 > $end_inner + 0.001} {
+        error "eq_core: the shelf capacitor rows reach the end blocks"
+    }
     set lane_a [expr {$mf_cap_high - $mim + 0.2 - 1.64}]
     set lane_b [expr {$mf_cap_low + $mim - 0.2 + 1.64}]
     set tm_lane 3.1
@@ -661,10 +669,10 @@ proc mf_shelf {} {
     foreach column {-1.5 -0.5 0.5 1.5} {
         set x [expr {$column * $pitch}]
         device XCc${unit}_mf cap_cmim $x $mf_cap_high 0 w $cc l $cc
-        rect metal6 [expr {$x - 8.0}] [expr {$lane_a - 0.1}] [expr {$x + 8.0}] [expr {$mf_cap_high - $mim + 0.9}]
+        rect metal6 [expr {$x - $tab}] [expr {$lane_a - 0.1}] [expr {$x + $tab}] [expr {$mf_cap_high - $mim + 0.9}]
         incr unit
         device XCc${unit}_mf cap_cmim $x $mf_cap_low 0 w $cc l $cc
-        rect metal6 [expr {$x - 8.0}] [expr {$mf_cap_low + $mim - 0.9}] [expr {$x + 8.0}] [expr {$lane_b + 0.1}]
+        rect metal6 [expr {$x - $tab}] [expr {$mf_cap_low + $mim - 0.9}] [expr {$x + $tab}] [expr {$lane_b + 0.1}]
         incr unit
     }
 
@@ -695,7 +703,6 @@ proc mf_shelf {} {
     set width $size(mf,shelf_w)
     set length $size(mf,shelf_l)
     set head_half [expr {$width / 2.0 - 0.07}]
-    set x_res [expr {($end_inner + $end_outer) / 2.0}]
     set y_res [expr {$mf_bus + 0.8 - 0.425 - $length / 2.0}]
     set head_low [expr {$y_res - $length / 2.0 - 0.055}]
     set head_high [expr {$y_res + $length / 2.0 + 0.055}]
