@@ -59,6 +59,58 @@ Drain-to-source coupling over the input pairs
    boost against the schematic. The metal2 now reaches only where each strip joins its own net, which
    halved the coupling (12.7 and 9.5 fF) and gave back 0.11 to 0.15 dB.
 
+Low-frequency tail left by the first equalizer
+   The first equalizer was flat from 1 to 20 MHz, while the cable loses 0.85 dB at DC, 2.4 dB at
+   10 MHz and 7.5 dB at 100 MHz. Every long run therefore moved the next crossing: a 600-bit piece of
+   PRBS15 gave 212.9 ps at tt and 246.6 ps at ss_cold, and the model gave 223.1 ps over a whole
+   PRBS15 period at tt (runs/eq_budget_2026-12-22.csv, design "landed"). The plan was made on the
+   model first. Its CTLE stages were moved along the paths that a switched source resistance can take
+   (a fixed capacitor, so that a code moves the zero and the zero-to-pole ratio together), and every
+   code pair was played on PRBS7 and on the whole PRBS15 period for 1, 3, 6 and 8 m of line. The
+   result is a low shelf in ctle_mf, with its zero near 20 to 30 MHz and a ratio of 1.3 to 2.0 over
+   the codes, and ctle_hf as the high shelf, with its zero from 200 down to 75 MHz and a ratio of
+   3.6 to 7.5. ctle_mf's shelf is Rs in parallel with a series Rc and Cc, and the code switches Rs,
+   so that a higher code deepens the shelf and lowers its zero, which is the way a longer cable
+   needs both to move.
+
+Code steps of parallel branches
+   Parallel binary branches change the degeneration conductance in equal steps, so a code step near
+   code 7 is a large relative change and near code 0 a small one. For the low shelf, whose resistance
+   had to span 300 to 800 ohm, parallel branches would have moved the top codes by a third a step.
+   ctle_mf's Rs is now a string whose three bit segments are shorted by switches, which gives equal
+   steps in resistance, 9 to 12 % near the 6 m codes. ctle_hf keeps parallel branches over a narrower
+   range (2.4 kohm down to 0.84 kohm), where the steps are 8 to 21 %.
+
+Code switches at the first stage's sources
+   ctle_hf's sources follow the input common mode, 0.18 V below it at 0.7 V and 0.51 V at 1.1 V
+   (ss_cold, operating point). From a 1.08 V supply no switch can turn fully on there: an NMOS with
+   its gate at vdd has 0.57 V of Vgs against a threshold raised by 0.5 V of source-to-body voltage,
+   and a PMOS with its gate at 0 V has 0.51 V. A 20 um transmission gate measured 61 ohm at 0.7 V and
+   1488 ohm at 1.1 V (ss_cold), and an NMOS with its gate at the line common mode, which keeps its
+   Vgs equal to the pair's, still measured 526 to 961 ohm at 50 um. Each ctle_hf branch is therefore
+   a resistor of 2.3 to 9 kohm with a transmission gate at its middle, sized with the branch's
+   conductance, so that the gate's resistance stays under a sixth of its branch at that worst case and
+   is a few percent of it elsewhere. The boost still rises with the common mode at ss_cold, and the
+   jitter there is 41.2 ps at 0.7 V and 78.5 ps at 1.1 V (eye bench, schematic core, codes 4/4). The
+   input pair is 240 um wide, so that at 0.7 V its tails keep 0.18 V at ss_cold.
+
+Eye height lost with the low shelf
+   With a shelf resistance Rc of 600 ohm, ctle_mf's gain above the shelf was only 1.16 at tt, the
+   limiting stages no longer limited at ss with bcs passives, and the eye there was 113.7 mV high
+   (limit 150). Every stage from the equalizer to the output was linear there, each with an inner eye
+   of 0.62 to 0.71 of its swing (a copy of the eye deck saving the inner nodes). Rc is now 125 ohm a
+   side with 8 pF of Cc, which raised the gain above the shelf to 1.67. Wider limiting pairs (8 um a
+   finger) gave no more eye height at ss_hot_bcs and raised the jitter at tt from 36 to 76 ps, and
+   0.2 um pairs lost gain, so both were dropped. ctle_mf's loads went from 427 to 510 ohm, which the
+   la1 tails' headroom at ss_cold allows (0.19 V), and the driver's output tail from 6 to 7.5 mA with a
+   200 um pair, which brought the eye at ss_hot_bcs to 201 mV. Power at tt rose from 17.1 to 19.2 mW.
+
+Headroom over the input common mode
+   ctle_hf's tail current rises with its Vds as the common mode rises, so its output falls by 56 mV
+   from 0.7 to 1.1 V at ss_cold and ctle_mf's tails keep 0.17 V at 1.1 V. Every tail from the
+   equalizer to the driver keeps 0.17 to 0.21 V at ss_cold, where a 0.6 mA tail still carries 98 % of
+   its current.
+
 Limiting stages and offset loop
 -------------------------------
 
@@ -140,6 +192,15 @@ la1's shelf left out
    on both nodes took the shelf away (2.51 flat to 100 MHz). The model now carries the shelf as a
    zero over a pole on la1's output, fitted with the band below 300 MHz weighted tenfold. The gap is
    3.9 ps (91.5 ps against 87.6 ps).
+
+A shelf stage that one zero and two poles do not follow
+   Once ctle_mf carried the low shelf, the model with one zero and two poles a stage gave 24.9 ps of
+   PRBS7 jitter at tt against 40.1 ps on transistors. Played through the measured AC response of the
+   equalizer in place of the fitted one, the same model gave 39.4 ps, and the difference came from
+   100 to 300 MHz, where ctle_mf rises about 0.3 dB above the fit because its source nodes'
+   capacitance bypasses the shelf branch. Each CTLE stage of the model now has a second zero and pole,
+   fitted with that band weighted threefold and kept only where it cuts the fit error by 30 %
+   (ctle_mf here, not ctle_hf). The gap at tt became 6.1 ps on PRBS7.
 
 Limiter forms that fit AC better but cross worse
    Giving la2 and the driver a zero and two poles lowered their AC fit error, but it raised their
