@@ -18,7 +18,9 @@
 .include circuits/channel.sp
 
 * supply and reference
-Vdd vdd 0 {vdd}
+* Ripple rides on the transient only, so the operating point and .noise see the bare vdd.
+.param ripple_vpp=0 ripple_hz=10meg
+Vdd vdd 0 dc {vdd} sin({vdd} {ripple_vpp/2} {ripple_hz})
 Ibias vdd ibias 100u
 
 * equalizer codes

@@ -26,7 +26,7 @@ Vi x y dc 0 ac 0
 Ii 0 x dc 0 ac 0
 
 * load, the inject gate and its route
-xinj loadp loadn y vref nbias 0 offset_inject
+xinj loadp loadn y vref nbias vdd 0 offset_inject
 Vloadp loadp 0 {vdd-0.3}
 Vloadn loadn 0 {vdd-0.3}
 XCct y 0 cparasitic c=10f

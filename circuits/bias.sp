@@ -11,9 +11,12 @@ XCb nbias vss cap_cmim w=40u l=40u $ quiet nbias for every tail
 XRd ibias mid vss rhigh w=2u l=2.4u $ with XMd, drain 0.235-0.249 V over the corners
 XMd mid vdd drain vss sg13_lv_nmos w=8u l=0.5u
 
-* inject reference, about 20 uA
-XRt vdd vref vss rhigh w=1u l=10u $ 15 kohm units, 20 uA at tt
-XRb1 vref div1 vss rhigh w=1u l=10u $ three units under one, vref = 0.75 vdd
-XRb2 div1 div2 vss rhigh w=1u l=10u
-XRb3 div2 vss vss rhigh w=1u l=10u
+* inject reference, vdd less a fixed drop
+* Four unit fingers in series follow the reference over the corners, and their
+* output conductance lets vref follow vdd within 2 %.
+XRt vdd vref vss rppd w=1u l=70u $ 18.2 kohm, 0.25 V at tt
+XMr1 vref nbias s1 vss sg13_lv_nmos w=5u l=0.5u $ 14 uA at tt
+XMr2 s1 nbias s2 vss sg13_lv_nmos w=5u l=0.5u
+XMr3 s2 nbias s3 vss sg13_lv_nmos w=5u l=0.5u
+XMr4 s3 nbias vss vss sg13_lv_nmos w=5u l=0.5u
 .ends

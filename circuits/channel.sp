@@ -13,7 +13,7 @@ XCne eqn vss cparasitic c=10f
 
 * limiting stages and offset injection
 xla1 eqp eqn la1p la1n nbias vdd vss la_stage tail_ng=20
-xinj la1p la1n ctrl vref nbias vss offset_inject
+xinj la1p la1n ctrl vref nbias vdd vss offset_inject
 XCp1 la1p vss cparasitic c=10f
 XCn1 la1n vss cparasitic c=10f
 xla2 la1p la1n la2p la2n nbias vdd vss la_stage tail_ng=30

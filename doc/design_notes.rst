@@ -122,6 +122,75 @@ Offset loop too fast after the pre-driver
    63 kHz at tt. Each 17 pF is three 61.5 um cap_cmim units, because the kit's DRC allows at most
    5625 um2 in one MIM device.
 
+Supply ripple made differential by the inject pair
+   The inject pair compared the op-amp output ctrl with vref, an undecoupled rhigh divider at
+   0.75 vdd. The filter's matching capacitors went to vss, so ctrl stayed near vss below the op-amp's
+   bandwidth and followed vdd above it, while vref followed three quarters of vdd. The difference
+   steered the inject tail, and vdd reached outp - outn with +15.7 dB at tt and +21.9 dB at ss_cold
+   (supply_ac, worst from 10 kHz to 1 GHz). 20 mVpp of 10 MHz ripple raised the PRBS7 jitter at tt
+   from 87.6 to 132.9 ps (eye_ripple, source_vpp 0.2 V).
+
+   Both gates now follow vdd. The matching capacitors go to vdd, so the balanced integrator holds ctrl
+   on vdd for a common-mode input. vref is vdd less 0.22 to 0.30 V over the corners, dropped across an
+   18.2 kohm rppd by four unit fingers in series. Each gate sits on 11.3 pF to vdd behind its own
+   rhigh, 140 kohm on ctrl and 1.5 Mohm on vref. The first takes out the op-amp's own supply error
+   above 100 kHz, and the second the little ripple left on vref. The gate capacitance to the inject
+   tail, which follows the gates only about 0.87 of the way because of body effect, then loads both
+   gates alike. The worst supply gain is -23.4 dB at tt, -30.6 dB at ss_hot_bcs and -29.4 dB at ff,
+   1.32 V, 105 C with bcs passives (supply_ac, the last from a hand copy of its deck). With the same
+   ripple the PRBS7 jitter is 91.1 ps at tt and 79.4 ps at ss_hot_bcs, and the eye height 327.5 and
+   174.7 mV (eye_ripple, worse of both swings), as without ripple (eye, 91.4 ps and 327.6 mV at tt,
+   79.1 ps and 174.4 mV at ss_hot_bcs).
+
+Drop that followed the corner
+   A single 5/4 um sink under the vref resistor drew 11.7 to 19.0 uA over the corners (a hand deck of
+   the sink alone). At ss_cold vref fell to 0.66 V and left the inject tail 142 mV (offset_loop).
+   Four 5/0.5 um unit fingers in series draw 13.2 to 15.0 uA in the same deck, because they follow
+   the reference as the tails do. The inject tail keeps at least 306 mV at ss_cold over 30 mismatch
+   samples (offset).
+
+Gate filters that differed
+   With 120 kohm and 1.35 pF on ctrl but 1.5 Mohm and 11.3 pF on vref, the gate capacitance to the
+   tail divided vdd differently on the two gates, and the supply gain reached -12.2 dB at 63 MHz at
+   tt (a hand run of supply_ac). Both gates now have the same capacitance to vdd.
+
+Gate filter pole in the offset loop
+   With ctrl's gate filter at 1 MHz, the offset loop's phase margin fell from 89.5 to 84.9 deg at tt
+   and to 80.2 deg at ss_cold (offset_loop), and la1's response through the closed loop peaked 4 %
+   near 300 kHz. A resistor in series with the integrator's 17 pF gave the zero that cancels the
+   pole, but it formed a pole near 1.7 MHz with the op-amp's input capacitance, and opamp_pm fell to
+   26 to 37 deg. The zero now comes from the input network instead. 5 kohm and 1.31 pF beside each
+   1.2 Mohm put a zero at 100 kHz onto the gate filter's pole, and a pole at 24 MHz. Both the gate
+   filter and the lead are rhigh with cap_cmim, so they move together over the corners. A 20 kohm
+   lead, with its pole at 6 MHz, left 19 deg of extra phase in the loop at 1 MHz, and la1's response
+   through the closed loop stood 1.9 % above the open loop near 1.4 MHz (channel AC runs, tt).
+
+la1's shelf lost with the gates held
+   The inject gates used to follow la1's outputs through their gate-drain capacitance, which gives la1
+   the shelf that the channel model carries, and the codes of every corner were chosen with it. With
+   both gates held to vdd, la1's gain stayed at 2.44 up to 188 MHz instead of falling to 2.25 (channel
+   AC run, tt), and the PRBS7 jitter at tt rose from 87.6 to 110.1 ps (eye, source_vpp 0.2 V). A 5 kohm
+   rhigh between each gate filter and its gate brings the shelf back (2.23 at 188 MHz) and the jitter
+   to 90.8 ps, against 100.3 ps with 3 kohm and 92.3 ps with 7 kohm (eye, tt, with a 20 kohm lead). The
+   supply error that these resistors add is the same on both gates. Both gates now shape the shelf,
+   where vref's divider used to shape most of it, so the shelf is deeper and higher than before. The
+   model fits it with a zero at 212 MHz over a pole at 170 MHz, against 110 over 95 MHz before, and the
+   model gap at tt grew from 3.9 to 12.9 ps (model).
+
+Supply ripple through the drawn core
+   At ss_cold the worst supply gain is -17.1 dB at 661 MHz, and at ff_cold -21.1 dB at 794 MHz
+   (supply_ac). Both come from the extracted equalizer core. With the schematic core the worst is
+   -26.1 dB between 80 and 140 kHz at both corners (hand runs of supply_ac). In the drawn core midn
+   and outn couple 0.65 and 0.39 fF to vdd against 0.30 and 0.17 fF on midp and outp, and vdd reaches
+   eqp - eqn with -43 dB at 631 MHz at ss_cold. Because of this, no row judges supply_ac yet.
+
+Supply ripple with mismatch
+   Over 10 mismatch samples at tt the worst supply gain spreads from -23.6 to -14.2 dB (supply_ac).
+   In the worst sample la1's output carries -39 dB of vdd from 100 kHz to 10 MHz, while the inject
+   gates differ by only -51 dB. la1 and the inject pair run unbalanced there to cancel an 8.8 mV
+   offset at the equalizer output, so each splits the supply dependence of its tail current
+   unequally. Above 100 MHz the equalizer output's own -37 dB takes over. This is open.
+
 Channel model
 -------------
 
