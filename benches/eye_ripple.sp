@@ -19,7 +19,7 @@ echo "out_noise_uv = $&noise_uv"
 
 * run the pattern
 save v(outp) v(outn) v(xdut.ctrl) v(vdd) i(vdd)
-tran 5p 235.2n 0 5p
+tran 20p 235.2n 0 20p
 let vdiff = v(outp) - v(outn)
 * Write the times in full, because a step that ends just short of a source corner
 * leaves points 1e-20 s apart, which 11 digits print as one.

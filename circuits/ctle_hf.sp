@@ -26,17 +26,23 @@ XCsb sn sp cap_cmim w=19u l=19u
 * supply no switch at the sources turns fully on. Each branch is therefore a
 * resistor of several kohm with a transmission gate at its centre, sized so that
 * the gate's on-resistance stays under a sixth of the branch at ss_cold.
+* The PMOS of each gate is split into two halves, one with its body on each side,
+* because a body on one side alone turned supply ripple differential at -38 dB
+* there (supply_ac, ss_cold).
 XRa0 sp a0 vss rppd w=1u l=17.09u $ branch 0, 9.0 kohm with its gate
 XSn0 a0 g0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=4
-XSp0 a0 h0 b0 a0 sg13_lv_pmos w=20u l=0.13u ng=4
+XSp0a a0 h0 b0 a0 sg13_lv_pmos w=10u l=0.13u ng=2
+XSp0b a0 h0 b0 b0 sg13_lv_pmos w=10u l=0.13u ng=2
 XRb0 b0 sn vss rppd w=1u l=17.09u
 XRa1 sp a1 vss rppd w=1u l=8.41u $ branch 1, 4.5 kohm
 XSn1 a1 g1 b1 vss sg13_lv_nmos w=40u l=0.13u ng=8
-XSp1 a1 h1 b1 a1 sg13_lv_pmos w=40u l=0.13u ng=8
+XSp1a a1 h1 b1 a1 sg13_lv_pmos w=20u l=0.13u ng=4
+XSp1b a1 h1 b1 b1 sg13_lv_pmos w=20u l=0.13u ng=4
 XRb1 b1 sn vss rppd w=1u l=8.41u
 XRa2 sp a2 vss rppd w=2u l=8.41u $ branch 2, 2.26 kohm
 XSn2 a2 g2 b2 vss sg13_lv_nmos w=80u l=0.13u ng=16
-XSp2 a2 h2 b2 a2 sg13_lv_pmos w=80u l=0.13u ng=16
+XSp2a a2 h2 b2 a2 sg13_lv_pmos w=40u l=0.13u ng=8
+XSp2b a2 h2 b2 b2 sg13_lv_pmos w=40u l=0.13u ng=8
 XRb2 b2 sn vss rppd w=2u l=8.41u
 
 * code buffers, g for the NMOS gates and h for the PMOS gates
