@@ -272,9 +272,9 @@ proc stage_core {stage} {
     via 3 [expr {-$half + 0.3}] [expr {$row(vdd) + 0.3}] [expr {$half - 0.3}] [expr {$row(vdd) + 2.2}]
 
     # Input pair in ABBA, the right half mirrored, with one band a net across
-    # it. Its strips carry metal2 only under their own band, because full
-    # metal2 strips couple each drain to its source. The source bands also
-    # carry metal4, so that each reaches its trunk with little resistance.
+    # it. Drain strips carry metal2 only under their own band, because full
+    # metal2 strips couple each drain to its source. The source bands are
+    # taller, for more vias on each strip.
     set pair_l $size($stage,pair_l)
     set pitch [expr {$pair_l + 0.38}]
     set finger [expr {$size($stage,pair_w) / $size($stage,pair_ng)}]
@@ -539,9 +539,7 @@ proc mf_cell_x {k} {
 }
 
 proc mf_string {} {
-    global size row geometry trunk_half short_l mf_switch mf_string mf_bus mf_top
-    global cell_half node_bar cell_pitch
-    set trunk $geometry(mf,trunk)
+    global size short_l mf_switch mf_string mf_bus mf_top cell_half node_bar cell_pitch
     set nf $size(mf,switch_ng)
     set unit [expr {$size(mf,switch_w) / $nf}]
     set last [expr {$nf * 0.255}]
@@ -644,7 +642,7 @@ proc mf_lines {} {
 # top plates, cb for the lower). The ca lanes meet at the left end and the cb
 # lanes at the right, where each rises on TopMetal1 to its shelf resistor.
 proc mf_shelf {} {
-    global size row mf_cap_low mf_cap_high cc_lane mf_bus mf_top geometry trunk_half
+    global size mf_cap_low mf_cap_high cc_lane mf_bus mf_top geometry trunk_half
     set cc $size(mf,cc)
     set plate [expr {$cc / 2.0 + 0.6}]
     set mim [expr {$cc / 2.0}]
