@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: all generated layout layout-png eye prbs15 crossings cable-compare jitter-map datasheet pytest signoff test clean
+.PHONY: all generated layout layout-png eye prbs15 crossings cable-compare rc-extraction jitter-map datasheet pytest signoff test clean
 
 all: generated layout
 
@@ -75,6 +75,14 @@ cable-compare: generated layout
 	wall=$$(( $$(date +%s) - start )); \
 	echo "cable-compare: signoff sim took $$wall s on 2 cores"; \
 	$(PYTHON) sweeps/cable_compare.py --corners tt,ss_cold,ss_hot_bcs --wall-s $$wall --cores 2
+
+# Eye and boost with the core extracted with wire resistance as well as
+# capacitance (sweeps/rc_extraction.toml), beside the same benches of the
+# channel's configuration, at tt and ss_hot_bcs, outside CI. The script runs
+# both, two runs at a time, and fails on any missing figure.
+rc-extraction: generated layout
+	rm -rf build/signoff/rc_extraction
+	$(PYTHON) sweeps/rc_extraction.py --signoff $(SIGNOFF)
 
 # Every hf and mf code pair at the four corners, outside CI (81 min on 6
 # cores). A failing pair is a result, so the run's exit status is ignored and
