@@ -199,6 +199,99 @@ Long mf branches
    from 180.5 x 124.8 um to 141.6 x 124.8 um. The folded halves extract about 70 ohm (1.7 %) higher,
    because each segment has its own end contacts.
 
+The core was redrawn for the re-planned stages (transmission-gate branches in ctle_hf, the shelf and
+the Rs string in ctle_mf). It measures 196.2 x 132.9 um (26,100 um2), against 139.4 x 124.8 um
+before, most of the growth being the 8 pF of the shelf, and holds 1129 fF of extracted wiring. The
+notes below were met while it was redrawn. The wiring resistances come from `signoff extract
+sweeps/rc_extraction.toml eq_core` and `python3 layout/wire_resistance.py
+build/extracted/eq_core.spice`, and the figures before the redraw from the same two commands on the
+drawing and schematics of commit a438c10.
+
+Degeneration behind thin trunks and single vias
+   The old drawing reached Rs, Cs and the branches from a 1 um metal4 trunk a side, through one or two
+   cuts at each via level. Between the pair's sources and each degeneration element an R+C
+   extraction found 16.1 to 30.6 ohm a side. Each rppd head holds part of that in its own contacts
+   and via1 (10.2 ohm for w = 1 um, 4.7 ohm for w = 2 um and 1.5 ohm for w = 8 um, from a lone
+   resistor with plates over its heads), which leaves 14.2 to 20.5 ohm of wiring. The sources now
+   run on wide trunks. Each pair's source bands carry metal2 over the pair, then metal3 and metal4
+   out to a 3 um trunk of metal4 under metal5 on each side. Every element reaches its trunk through
+   via arrays, the Cs halves take their bottom plates into the trunks on metal5 and land their top
+   plates through TopVia1 arrays, and the Rs string of ctle_mf runs between node bars of metal2 under
+   metal3 with a bus of metal3 and metal4 to the trunks. The wiring left is 1.1 to 2.8 ohm a side.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Element, pair sources to its terminal
+        - Before (ohm)
+        - After (ohm)
+      * - ctle_hf Cs halves
+        - 18.1 to 20.3
+        - 1.1 to 1.4
+      * - ctle_hf Rs (heads 4.7 ohm)
+        - 18.9 to 19.0
+        - 7.4
+      * - ctle_hf branches (heads 1.5 ohm before, 10.2 and 4.7 ohm after)
+        - 16.2 to 20.9
+        - 7.1 to 13.0
+      * - ctle_mf Cs halves
+        - 16.1 to 20.5
+        - (now the shelf)
+      * - ctle_mf Rs, now the string's end segment R0 (heads 4.7 and 1.5 ohm)
+        - 24.1 to 24.2
+        - 3.3
+      * - ctle_mf branches, now the shelf resistors (heads 10.2 and 1.5 ohm)
+        - 29.8 to 30.6
+        - 3.2
+
+   Inside the string, two neighbouring segments see 2.8 ohm between their terminals, about what
+   their two heads hold alone (3.0 ohm), and a segment sees 1.9 to 2.2 ohm to its switch. Each shelf
+   unit sees 2.2 to 2.6 ohm to its shelf resistor's terminal.
+
+Tail return through a thin strap
+   The old tails returned to the vss label at the block's corner through the ring's 0.76 um metal1
+   columns. With every tail at 0.6 mA, their sources rose 6.4 mV above the vss port (the same
+   extraction). The tails now sit on a vss strap across the block: a tap strip under metal1, a 2 um
+   metal2 strap and 4.75 um of metal3, joined by via arrays, with each source strip on metal2 and
+   via2 into it, and vss is labelled on the strap between the stages. The rise is 0.8 to 0.9 mV in
+   ctle_hf and 1.3 to 1.4 mV in ctle_mf, whose tails lie farther from the label.
+
+Load heads under the vdd rail
+   The loads of both stages hung from one row set by the longer mf load, so the shorter hf load's top
+   via2 sat 0.125 um below the vdd rail (M3.b). Each stage's loads now hang from the rail by their
+   top heads.
+
+Notch between the shelf lanes and the top plates
+   The TopMetal1 lane under a shelf row sat 0.62 um below the MIM, 0.82 um from the units' own top
+   plates, a notch under TM1.b. The lanes now keep 1.64 um from the plates.
+
+Contacts where the vss tap meets the ring
+   A 1.8 um tap strip under the tails falls under Magic's large contact arrays, at a wider pitch than
+   the ring's narrow columns, and the two grids met 0.1 um apart where they join (Cnt.b). The strip
+   is 1.4 um high.
+
+SalBlock of the string over the switch gates
+   The string segments sat 7.2 um above their switches, and their SalBlock came 0.13 um from the
+   switch gates (Sal.d). They now sit 7.5 um above.
+
+Shelf lane against the riser
+   The ca lane of TopMetal1 ended 1.5 um from the cb riser at the right end (TM1.b). Both TopMetal1
+   lanes now end 1.8 um from the other net's riser.
+
+One via on a drain column
+   Each pair's drain column met its load strap through one via3, which would carry the stage's
+   0.6 mA against the 0.4 mA of one cut. The columns are 0.72 um wide with two cuts at the strap and
+   four at the band.
+
+Shelf capacitor fault no longer caught
+   The planted fault tests/faults/ctle_mf_cap_size.patch sizes the shelf units at a tenth of their
+   area. On the re-planned core it lowers the boost at code 7/7 only from 18.14 to 17.11 dB at
+   ss_hot_bcs, and it leaves 17.11 to 18.68 dB over the channel's seven corners, because most of the
+   boost at 640 MHz now comes from ctle_hf (13.3 to 14.8 dB), and the fault takes only 0.7 to 1.5 dB
+   of ctle_mf's 4.3 to 5.1 dB. The ctle_boost row (at least 16 dB) does not catch it (`signoff sim
+   signoff/channel.toml ctle_ac` at each corner, on a copy with the patch applied and `make layout`
+   rerun).
+
 Driver and bias
 ---------------
 
