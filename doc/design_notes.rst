@@ -248,6 +248,45 @@ Degeneration behind thin trunks and single vias
    their two heads hold alone (3.0 ohm), and a segment sees 1.9 to 2.2 ohm to its switch. Each shelf
    unit sees 2.2 to 2.6 ohm to its shelf resistor's terminal.
 
+Boost lost to the wiring resistance
+   With the old drawing extracted with resistance as well as capacitance, the boost at code 7/7 fell
+   from 23.59 to 22.00 dB at tt (ctle_ac, `signoff sim ... ctle_ac --corner tt` on commit a438c10
+   with capacitance only and with parasitics = "rc"). The redrawn core loses 0.27 dB at tt and
+   0.25 dB at ss_hot_bcs, and 4.1 ps of eye jitter at tt (`make rc-extraction`,
+   runs/rc_extraction_2026-12-22.csv, source_vpp 0.2 V).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, C
+        - tt, R+C
+        - ss_hot_bcs, C
+        - ss_hot_bcs, R+C
+      * - Boost at code 7/7 (dB)
+        - 19.05
+        - 18.78
+        - 18.14
+        - 17.89
+      * - Bit errors
+        - 0
+        - 0
+        - 0
+        - 0
+      * - Peak-to-peak jitter (ps)
+        - 70.75
+        - 74.82
+        - 71.79
+        - 69.91
+      * - Eye height at the slicing phase (mV)
+        - 373.2
+        - 367.8
+        - 176.6
+        - 172.9
+
+   An eye run with the R+C netlist took 50 to 60 min against about 4 min with capacitance only, so
+   the eye bench of sweeps/rc_extraction.toml allows 90 min.
+
 Tail return through a thin strap
    The old tails returned to the vss label at the block's corner through the ring's 0.76 um metal1
    columns. With every tail at 0.6 mA, their sources rose 6.4 mV above the vss port (the same
