@@ -8,8 +8,9 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CODES := 0,1,2,3,4,5,6,7
+CODE_TABLE_RUNS ?= runs
 
-.PHONY: all generated layout layout-png eye prbs15 crossings cable-compare jitter-map datasheet pytest signoff test clean
+.PHONY: all generated layout layout-png eye prbs15 crossings cable-compare jitter-map code-table datasheet pytest signoff test clean
 
 all: generated layout
 
@@ -87,6 +88,16 @@ jitter-map: generated layout
 	wall=$$(( $$(date +%s) - start )); \
 	echo "jitter-map: signoff run took $$wall s on $(JOBS) cores"; \
 	$(PYTHON) sweeps/jitter_map.py --wall-s $$wall --cores $(JOBS)
+
+# Equalizer codes by cable length at tt and ss_cold, outside CI: the model
+# over every code pair on each ladder length, then the chosen pair and its
+# neighbours on transistors. JOBS counts ngspice runs and model runs apart, so
+# JOBS=2 runs up to two of each. A failed run is a result that
+# sweeps/code_table.py records with its reason in CODE_TABLE_RUNS.
+code-table: JOBS = 2
+code-table: generated layout
+	$(PYTHON) sweeps/code_table.py --corners tt,ss_cold --jobs $(JOBS) --runs $(CODE_TABLE_RUNS) \
+	  --command "make code-table JOBS=$(JOBS) CODE_TABLE_RUNS=$(CODE_TABLE_RUNS)"
 
 # Datasheet plots into doc/, outside CI. make datasheet needs matplotlib
 # (python3 -m pip install matplotlib). A missed row still gives a curve, so the

@@ -117,16 +117,16 @@ class Corner:
         ]) + "\n"
 
 
-def setup_body(corner):
+def setup_body(corner, eye_deck=EYE_DECK):
     # The eye deck's netlist and cable, without its pattern, so that the model
     # sees the cable that the eye rows use.
     lines = []
-    for line in (ROOT / EYE_DECK).read_text().splitlines():
+    for line in (ROOT / eye_deck).read_text().splitlines():
         match = re.match(r"(?i)\s*\.include\s+\"?([^\"\s]+)\"?", line)
         if match and not match[1].endswith(".inc"):
             lines += deck_body(match[1], corner.given, title=False)
     if not any(re.match(r"(?i)x\S*\s.*\scable\S*\s*$", line) for line in lines):
-        raise BenchError(f"{EYE_DECK} includes no cable instance")
+        raise BenchError(f"{eye_deck} includes no cable instance")
     return lines
 
 
@@ -165,15 +165,16 @@ def read_table(path, columns):
 
 # characterisation decks
 
-def probe_deck(corner, title, source, analysis, output):
+def probe_deck(corner, title, source, analysis, output, params=()):
     # the eye netlist driven by SOURCE, with every stage written to OUTPUT
     probes = " ".join(f"v({p})-v({n})" for p, n in NODES.values())
-    return corner.deck(f"model bench: {title}", setup_body(corner) + [
+    return corner.deck(f"model bench: {title}", setup_body(corner) + list(params) + [
         f"Vpattern pattern 0 {source}", ".control", *analysis, "set wr_singlescale", f"wrdata {output} {probes}", ".endc"])
 
 
-def ac_deck(corner):
-    return probe_deck(corner, "stage responses", "dc 0 ac 1", ["op", "ac dec 40 1k 5g"], "model_ac.txt")
+def ac_deck(corner, params=(), output="model_ac.txt", title="stage responses"):
+    # PARAMS, for example the codes, follow the eye netlist's own
+    return probe_deck(corner, title, "dc 0 ac 1", ["op", "ac dec 40 1k 5g"], output, params)
 
 
 def ramp_deck(corner):
@@ -184,19 +185,19 @@ def ramp_deck(corner):
                       ["tran 20p 125n 0 20p"], "model_ramp.txt")
 
 
-def pulse_deck(corner):
+def pulse_deck(corner, eye_deck=EYE_DECK, pulse_ui=PULSE_UI, output="model_pulse_raw.txt", title="pulse response"):
     # one +1 bit after the idle interval, with the eye source's edges
     start = prbs.IDLE_UI * UI
     points = [(0, 0), (start - EDGE / 2, 0), (start + EDGE / 2, 1), (start + UI - EDGE / 2, 1), (start + UI + EDGE / 2, 0)]
     pwl = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
-    stop = start + (PULSE_UI + 1) * UI
-    return corner.deck("model bench: pulse response", setup_body(corner) + [
+    stop = start + (pulse_ui + 1) * UI
+    return corner.deck(f"model bench: {title}", setup_body(corner, eye_deck) + [
         f"Vpattern pattern 0 dc 0 pwl({pwl})",
         ".control",
         f"tran 5p {stop * 1e9:.4f}n 0 5p",
         "set wr_singlescale",
         "set numdgt=16",
-        "wrdata model_pulse_raw.txt v(rxp)-v(rxn)",
+        f"wrdata {output} v(rxp)-v(rxn)",
         ".endc",
     ])
 
@@ -310,19 +311,29 @@ def fit_clip(x, y, gain):
     return clip, rms
 
 
-def characterise(corner):
+def read_stage_responses(path):
+    # frequency and each node's complex response, from an ac_deck run
     names = list(NODES)
-
-    # stage responses
-    data = read_table(corner.folder / "model_ac.txt", 1 + 2 * len(names))
+    data = read_table(path, 1 + 2 * len(names))
     freq = data[:, 0]
-    wave = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
+    return freq, {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
+
+
+def fit_ctle_stages(freq, wave):
     params = {}
     quality = {}
     for stage, before in (("hf", "rx"), ("mf", "hf")):
         (gain, zero, pole1, pole2), rms = fit_ctle(freq, wave[stage] / wave[before])
         params.update({f"{stage}_gain": gain, f"{stage}_zero_hz": zero, f"{stage}_pole1_hz": pole1, f"{stage}_pole2_hz": pole2})
         quality[f"{stage}_fit_rms"] = rms
+    return params, quality
+
+
+def fit_after_ctle(freq, wave, ramp_path):
+    # limiting stages, inject shelf, offset loop and the large-signal curves
+    names = list(NODES)
+    params = {}
+    quality = {}
     (gain, zero, shelf, pole), rms = fit_shelved_stage(freq, wave["la1"] / wave["mf"])
     params.update({"la1_gain": gain, "la1_pole_hz": pole, "inject_zero_hz": zero, "inject_pole_hz": shelf})
     quality["la1_fit_rms"] = rms
@@ -337,7 +348,7 @@ def characterise(corner):
     quality["loop_fit_rms"] = rms
 
     # large-signal curves
-    ramp = read_table(corner.folder / "model_ramp.txt", 1 + len(names))
+    ramp = read_table(ramp_path, 1 + len(names))
     curve = {name: ramp[:, 1 + index] for index, name in enumerate(names)}
     for stage, before in (("la1", "mf"), ("la2", "la1"), ("drv", "la2")):
         x = curve[before] - np.median(curve[before])
@@ -350,10 +361,19 @@ def characterise(corner):
     return params, quality
 
 
-def pulse_response(corner):
-    data = read_table(corner.folder / "model_pulse_raw.txt", 2)
+def characterise(corner):
+    # stage responses
+    freq, wave = read_stage_responses(corner.folder / "model_ac.txt")
+    params, quality = fit_ctle_stages(freq, wave)
+    rest, rest_quality = fit_after_ctle(freq, wave, corner.folder / "model_ramp.txt")
+    return {**params, **rest}, {**quality, **rest_quality}
+
+
+def pulse_response(corner, path=None, first_ui=0):
+    # PULSE_UI of the response, from FIRST_UI after the bit's start
+    data = read_table(path or corner.folder / "model_pulse_raw.txt", 2)
     time, volts = data[:, 0], data[:, 1]
-    start = prbs.IDLE_UI * UI
+    start = (prbs.IDLE_UI + first_ui) * UI
     grid = start + np.arange(PULSE_UI * SAMPLES_PER_UI) * UI / SAMPLES_PER_UI
     if grid[-1] > time[-1]:
         raise BenchError("pulse record is shorter than the response wanted")
