@@ -11,6 +11,7 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(ROOT, "sweeps"))
+import code_characterise  # noqa: E402
 import code_table  # noqa: E402
 
 CASE = os.path.join(HERE, "cases", "code_table")
@@ -112,6 +113,54 @@ def test_pair_params_take_each_stage_at_its_own_code():
 def test_stage_table_fails_on_a_bad_file(name, message):
     with pytest.raises(code_table.TableError, match=message):
         code_table.read_stage_table(os.path.join(CASE, name))
+
+
+def characterisation(tmp_path, pulses=(1, 3), pulse_text=None):
+    stages = tmp_path / "spec" / "stages" / "tt"
+    stages.mkdir(parents=True)
+    shutil.copy(os.path.join(CASE, "code_stages.csv"), stages)
+    shutil.copy(os.path.join(CASE, "model_params.txt"), stages)
+    for length in pulses:
+        folder = tmp_path / "spec" / f"pulse_{length}m" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "model_pulse.txt").write_text(pulse_text or "0.01\n" * 96 * 64)
+    return str(tmp_path)
+
+
+def test_characterisation_gives_stages_params_and_pulses(tmp_path):
+    inputs = code_table.read_characterisation(characterisation(tmp_path), "tt", [1, 3])
+    assert inputs["failure"] is None and sorted(inputs["stages"]) == [0, 1, 2]
+    assert inputs["base"]["la1_gain"] == 2.5309738
+    assert sorted(inputs["pulses"]) == [1, 3] and not inputs["pulse_failures"]
+
+
+def test_characterisation_records_a_failed_run(tmp_path):
+    out = characterisation(tmp_path, pulses=(1,))
+    os.remove(os.path.join(out, "spec", "stages", "tt", "code_stages.csv"))
+    with open(os.path.join(out, "spec", "stages", "tt", "command.log"), "w") as handle:
+        handle.write("model: running stages at tt\ncode_characterise: error: stages: ngspice failed (timestep too small)\n")
+    inputs = code_table.read_characterisation(out, "tt", [1, 3])
+    assert inputs["failure"] == "characterisation failed: code_characterise: error: stages: ngspice failed (timestep too small)"
+    inputs = code_table.read_characterisation(characterisation(tmp_path / "other", pulses=(1,)), "tt", [1, 3])
+    assert inputs["pulse_failures"] == {3: "pulse failed: no run folder, signoff did not start the run"}
+
+
+def test_characterisation_with_a_garbled_pulse_is_an_error(tmp_path):
+    with pytest.raises(code_table.TableError, match="not a number"):
+        code_table.read_characterisation(characterisation(tmp_path, pulse_text="0.01\n0.0x2\n"), "tt", [1])
+
+
+# the pulse's cut, from the eye decks' run times
+
+@pytest.mark.parametrize("deck, stop_ns", [("benches/eye.sp", 235.2), ("benches/eye_ladder_8m.sp", 269.2),
+                                           ("benches/eye_ladder_1m.sp", 237.7)])
+def test_tran_stop_reads_the_deck(deck, stop_ns):
+    assert code_characterise.tran_stop(deck) == pytest.approx(stop_ns * 1e-9)
+
+
+def test_tran_stop_fails_on_two_runs():
+    with pytest.raises(code_characterise.model_bench.BenchError, match="found 2"):
+        code_characterise.tran_stop(os.path.join(CASE, "two_tran.sp"))
 
 
 # transistor runs
