@@ -442,7 +442,7 @@ def write_record(path, args, usages, walls, entries, groups, started, loads, sta
     lines = [
         f"state = {state}",
         f"command = {args.command}",
-        f"commit = {commit()}",
+        f"commit = {args.commit}",
         f"started = {started}",
         f"corners = {', '.join(args.corners)}",
         f"lengths_m = {', '.join(str(length) for length in args.lengths)}",
@@ -657,6 +657,7 @@ def main(argv=None):
     except ValueError:
         parser.error("lengths and codes are whole numbers with commas between them")
     os.chdir(ROOT)
+    args.commit = commit()
 
     usages = {"characterise": Usage(), "model": Usage(), "transistor": Usage()}
     run = Run(args, usages, datetime.datetime.now().isoformat(timespec="seconds"), os.getloadavg()[0])
