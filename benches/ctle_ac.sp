@@ -79,6 +79,7 @@ meas ac hf_lo find hf_db at=1e6
 meas ac hf_hi find hf_db at=640e6
 meas ac mf_lo find mf_db at=1e6
 meas ac mf_hi find mf_db at=640e6
+meas ac mf_mid find mf_db at=100e6
 meas ac core_lo find core_db at=1e6
 
 * find the peaks
@@ -90,6 +91,7 @@ meas ac mf_peak max mf_db
 let boost_db = eq_hi - eq_lo
 let hf_boost_db = hf_hi - hf_lo
 let mf_boost_db = mf_hi - mf_lo
+let mf_shelf_db = mf_mid - mf_lo
 let dc_gain = 10^(core_lo/20)
 let hf_dc_gain = 10^(hf_lo/20)
 let mf_dc_gain = 10^(mf_lo/20)
@@ -100,6 +102,7 @@ echo "boost_db = $&boost_db"
 echo "dc_gain = $&dc_gain"
 echo "hf_boost_db = $&hf_boost_db"
 echo "mf_boost_db = $&mf_boost_db"
+echo "mf_shelf_db = $&mf_shelf_db"
 echo "hf_dc_gain = $&hf_dc_gain"
 echo "mf_dc_gain = $&mf_dc_gain"
 echo "peak_over_dc_db = $&peak_over_dc_db"
