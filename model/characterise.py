@@ -298,7 +298,8 @@ def fit_ctle_two_pairs(freq, response):
     starts = [(gain, zero, pole1, zero2, zero2 * ratio, pole2) for zero2 in (100e6, 300e6, 1e9) for ratio in (1.3, 2, 4)]
     params, _ = best_of(lambda p: complex_residual(lambda x: two_pairs(p, x), f, h, weight), starts)
     pair_rms = math.sqrt(np.sum(complex_residual(lambda x: two_pairs(params, x), f, h) ** 2) / (2 * len(f)))
-    if pair_rms < CTLE_PAIR_GAIN * single_rms:
+    inside = all(np.isfinite(params)) and all(CTLE_BAND_HZ[0] / 10 < value < CTLE_BAND_HZ[1] * 10 for value in params[1:])
+    if inside and pair_rms < CTLE_PAIR_GAIN * single_rms:
         gain, zero, pole1, zero2, pole3, pole2 = params
         return (gain, zero, pole1, pole2, zero2, pole3), pair_rms
     # an equal zero and pole leave the second pair transparent
