@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 CODES := 0,1,2,3,4,5,6,7
 CODE_TABLE_RUNS ?= runs
 
-.PHONY: all generated layout layout-png eye prbs15 crossings cable-compare rc-extraction jitter-map code-table datasheet pytest signoff test clean
+.PHONY: all generated layout layout-png eye prbs15 crossings cable-compare rc-extraction jitter-map code-table code-corners datasheet pytest signoff test clean
 
 all: generated layout
 
@@ -106,6 +106,18 @@ code-table: JOBS = 2
 code-table: generated layout
 	$(PYTHON) sweeps/code_table.py --corners tt,ss_cold --jobs $(JOBS) --runs $(CODE_TABLE_RUNS) \
 	  --command "make code-table JOBS=$(JOBS) CODE_TABLE_RUNS=$(CODE_TABLE_RUNS)"
+
+# Codes at every corner of the channel's configuration on the bridged-T cable, as
+# make code-table chooses them by length, outside CI. The tables are renamed
+# into runs/ so that they stand beside the table by length.
+code-corners: JOBS = 2
+code-corners: generated layout
+	$(PYTHON) sweeps/code_table.py --config sweeps/code_corners.toml --lengths 6 --jobs $(JOBS) \
+	  --work build/code_corners --runs build/code_corners_runs --command "make code-corners JOBS=$(JOBS)"
+	@for file in build/code_corners_runs/code_table_*.csv build/code_corners_runs/code_model_map_*.csv \
+	  build/code_corners_runs/code_table_*_run.txt; do \
+	  name=$$(basename $$file | sed -e 's/^code_table_/code_corners_/' -e 's/^code_model_map_/code_corners_model_map_/'); \
+	  cp $$file runs/$$name; echo "code-corners: wrote runs/$$name"; done
 
 # Datasheet plots into doc/, outside CI. make datasheet needs matplotlib
 # (python3 -m pip install matplotlib). A missed row still gives a curve, so the

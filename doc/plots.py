@@ -28,7 +28,9 @@ RUNS = os.path.join(ROOT, "build", "signoff")
 DOC = os.path.join(ROOT, "doc")
 CONFIG = "signoff/channel.toml"
 LIMITS = os.path.join(ROOT, "signoff", "channel.limits.toml")
-MAP_CONFIG = os.path.join(ROOT, "sweeps", "jitter_map.toml")
+CODE_RUNS = os.path.join(ROOT, "runs")
+CODE_MAP_CORNERS = ("tt", "ss_cold", "ss_hot_bcs", "ff_cold")
+JITTER_LIMIT_PS = 200
 UI_PS = prbs.UI_PS
 PLOT_SIZE = (6.0, 4.0)
 PLOT_LIMIT_KB = 80
@@ -414,9 +416,67 @@ def jitter_map(table, corner, config, best, source, path):
     save(figure, path, MAP_LIMIT_KB)
 
 
-def map_corners():
-    with open(MAP_CONFIG, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+# Code maps of the model
+
+def newest(pattern):
+    found = sorted(glob.glob(os.path.join(CODE_RUNS, pattern)))
+    if not found:
+        raise PlotError(f"no {pattern} in {shown(CODE_RUNS)}: run make code-corners")
+    return found[-1]
+
+
+def read_csv(path):
+    need_file(path)
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def code_map(map_path, table_path, corner, path):
+    lines = [line for line in read_csv(map_path) if line["corner"] == corner and line["length_m"] == "6"]
+    if len(lines) != 64:
+        raise PlotError(f"{shown(map_path)} holds {len(lines)} pairs at {corner}, not 64")
+    chosen = [line for line in read_csv(table_path)
+              if line["corner"] == corner and line["length_m"] == "6" and line["role"] == "chosen"]
+    if len(chosen) != 1:
+        raise PlotError(f"{shown(table_path)} holds {len(chosen)} chosen pairs at {corner}")
+    jitter = np.full((8, 8), np.nan)
+    for line in lines:
+        try:
+            jitter[int(line["mf_code"]), int(line["hf_code"])] = float(line["worse_jitter_ps"])
+        except ValueError:
+            raise PlotError(f"{shown(map_path)}: no jitter for {line['hf_code']}/{line['mf_code']} at {corner}") from None
+
+    figure, axes = plt.subplots(figsize=MAP_SIZE)
+    colours = matplotlib.colormaps["viridis_r"].copy()
+    # Stop the colour scale at twice the jitter limit, so that closed eyes do not flatten the rest.
+    top = 2 * JITTER_LIMIT_PS
+    image = axes.imshow(jitter, origin="lower", cmap=colours, aspect="equal", vmax=min(np.nanmax(jitter), top))
+    bar = figure.colorbar(image, ax=axes, shrink=0.85, extend="max" if np.nanmax(jitter) > top else "neither")
+    bar.set_label("Worse of PRBS7 and PRBS15 jitter (ps)")
+    for line in lines:
+        hf, mf = int(line["hf_code"]), int(line["mf_code"])
+        value = jitter[mf, hf]
+        errors = int(line["model_prbs7_bit_errors"] or 0) + int(line["model_prbs15_bit_errors"] or 0)
+        shade = image.norm(min(value, image.norm.vmax))
+        text = f"{value:.0f}" + ("\nerr" if errors else "")
+        axes.text(hf, mf, text, ha="center", va="center", fontsize=7, color="white" if shade > 0.6 else "black")
+    best = chosen[0]
+    axes.add_patch(Rectangle((int(best["hf_code"]) - 0.5, int(best["mf_code"]) - 0.5), 1, 1, fill=False,
+                             edgecolor="red", linewidth=2.2))
+    axes.set_xticks(range(8), [str(code) for code in range(8)])
+    axes.set_yticks(range(8), [str(code) for code in range(8)])
+    axes.set_xlabel("hf_code")
+    axes.set_ylabel("mf_code")
+    axes.set_title(f"Model code map at {corner}, 6 m bridged-T cable", fontsize=9)
+    footer(figure, f"Red outline: chosen pair. err: bit errors. From {os.path.basename(map_path)}.")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path, MAP_LIMIT_KB)
+
+
+def code_maps(doc):
+    map_path, table_path = newest("code_corners_model_map_*.csv"), newest("code_corners_2*.csv")
+    for corner in CODE_MAP_CORNERS:
+        code_map(map_path, table_path, corner, os.path.join(doc, f"code_map_{corner}.png"))
 
 
 # Command line
@@ -424,7 +484,7 @@ def map_corners():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plot", nargs="?", default="datasheet",
-                        choices=["datasheet", "eye", "eyes", "ctle", "offset", "model", "maps"],
+                        choices=["datasheet", "eye", "eyes", "ctle", "offset", "model", "codes"],
                         help="datasheet (the default) checks and draws every plot")
     parser.add_argument("--run", help="run folder for one plot (eye: a run of the eye bench)")
     parser.add_argument("--out", help="PNG for one plot")
@@ -445,7 +505,7 @@ def main(argv=None):
                                                                     os.path.join(doc, "offset_histogram.png"))),
             "model": ("model_eye", lambda: model_eye(args.run or model_folder(os.path.join(RUNS, "channel.sim.model")),
                                                      args.out or os.path.join(doc, "model_eye.png"))),
-            "maps": ("jitter maps", lambda: check_maps(doc)),
+            "codes": ("code maps", lambda: code_maps(doc)),
         }
         steps = list(steps.values()) if args.plot == "datasheet" else [steps[args.plot]]
 
@@ -461,15 +521,6 @@ def main(argv=None):
         print(f"plots: not drawn: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
-
-
-def check_maps(doc):
-    missing = [f"jitter_map_{corner}.png" for corner in map_corners()
-               if not os.path.isfile(os.path.join(doc, f"jitter_map_{corner}.png"))]
-    if missing:
-        raise PlotError(f"{', '.join(missing)} missing from {shown(doc)}: run make jitter-map, "
-                        "or sweeps/jitter_map.py on a finished run of sweeps/jitter_map.toml")
-    print(f"plots: jitter maps present for {', '.join(map_corners())}")
 
 
 if __name__ == "__main__":
