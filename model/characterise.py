@@ -44,8 +44,10 @@ NODES = {
 CTLE_BAND_HZ = (5e6, 5e9)
 CTLE_PEAK_BAND_HZ = (40e6, 700e6)
 CTLE_PEAK_WEIGHT = 3.0
-# the second pair is kept only where it cuts the fit error by this factor
-CTLE_PAIR_GAIN = 0.7
+# The second pair is kept wherever it cuts the fit error at all: with one
+# pair, ctle_mf's fit misses by 0.2 to 0.5 dB from 100 MHz to 1 GHz, and the
+# model's equalized jitter then missed the transistors' by 14 ps at typical.
+CTLE_PAIR_GAIN = 1.0
 STAGE_BAND_HZ = (10e6, 5e9)
 SHELF_BAND_HZ = 300e6
 SHELF_WEIGHT = 10.0
@@ -301,6 +303,9 @@ def fit_ctle_two_pairs(freq, response):
     inside = all(np.isfinite(params)) and all(CTLE_BAND_HZ[0] / 10 < value < CTLE_BAND_HZ[1] * 10 for value in params[1:])
     if inside and pair_rms < CTLE_PAIR_GAIN * single_rms:
         gain, zero, pole1, zero2, pole3, pole2 = params
+        if zero2 < zero:
+            # name the lower zero's pair the first, as the single-pair fit does
+            zero, pole1, zero2, pole3 = zero2, pole3, zero, pole1
         return (gain, zero, pole1, pole2, zero2, pole3), pair_rms
     # an equal zero and pole leave the second pair transparent
     return (gain, zero, pole1, pole2, pole2, pole2), single_rms
