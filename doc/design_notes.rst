@@ -272,18 +272,24 @@ A shelf stage that one zero and two poles do not follow
    (ctle_mf here, not ctle_hf). The gap at tt became 6.1 ps on PRBS7.
 
 A second pair held to a 30 % bar
-   At codes 4/5 at tt with the extracted core (`signoff sim signoff/channel.toml model --corner tt`
-   at 1e1210d), ctle_mf's second pair cut its fit error from 3.2 % to 2.4 %, short of the bar, and
-   the one-pair fit stood 0.2 dB under the circuit from 100 to 200 MHz and 0.3 to 0.5 dB over it from
-   600 MHz to 1 GHz. The model gave 61.5 ps of PRBS7 jitter against 89.2 ps on transistors (27.7 ps
-   apart) and 78.1 ps against 123.1 ps on the PRBS15 piece. The transistors' ctle_hf output played
-   through ctle_mf's measured AC response gave 96.0 ps at ctle_mf's output (96.2 ps in the transient),
-   through the one-pair fit 82.4 ps and through the two-pair fit 95.4 ps. The second pair is now kept
-   wherever it lowers the fit error, the lower zero's pair named first. Refitted from the same decks,
-   the model gives 104.8 ps against 89.2 ps (15.6 ps apart) and 122.6 ps against 123.0 ps on the
-   piece. Most of what is left arises in la1: the transistors' la1 output sits about 1 mV below what
-   its measured AC response gives from ctle_mf's output over the compared bits, and that shift alone
-   takes the linear la1 from 88.5 to 75.2 ps (77.3 ps in the transient). Its cause is not found yet.
+   At codes 4/5 at tt with the extracted core (`signoff sim signoff/channel.toml model --corner tt` at
+   1e1210d), ctle_mf's second pair cut its fit error from 3.2 % to 2.4 %, short of the bar, and the
+   one-pair fit stood 0.2 dB under the circuit from 100 to 200 MHz and 0.3 to 0.5 dB over it from 600
+   MHz to 1 GHz. The model gave 61.5 ps of PRBS7 jitter against 89.2 ps on transistors (27.7 ps apart)
+   and 78.1 ps against 123.1 ps on the PRBS15 piece. The transistors' ctle_hf output played through
+   ctle_mf's measured AC response gave 96.0 ps at ctle_mf's output (96.2 ps in the transient), through
+   the one-pair fit 82.4 ps and through the two-pair fit 95.4 ps. The second pair is now kept wherever
+   it lowers the fit error, the lower zero's pair named first. Refitted from the same decks, the model
+   gives 104.8 ps against 89.2 ps (15.6 ps apart) and 122.6 ps against 123.0 ps on the piece. Most of
+   what is left arises in la1: the transistors' la1 output sits about 1 mV below what its measured AC
+   response gives from ctle_mf's output over the compared bits, and that shift alone takes the linear
+   la1 from 88.5 to 75.2 ps (77.3 ps in the transient). The shift comes with the offset loop. In the
+   same transient (a copy of the eye deck saving the loop's nodes) the 10 ns means of the op-amp output
+   ctrl run between 937 and 964 mV, so the correction follows the pattern at MHz rates, and 1 to 1.5 mV
+   of it is left between the inject gates after the 100 kHz gate filter, which the inject pair puts on
+   la1's output. Which path carries it, the op-amp's feedthrough above its bandwidth or the
+   integrator's lead, was not separated. The model's loop is an integrator alone, whose correction
+   moves by 0.08 mV over the record; it stays so for now, since both gaps are within their rows.
 
 Limiter forms that fit AC better but cross worse
    Giving la2 and the driver a zero and two poles lowered their AC fit error, but it raised their

@@ -7,7 +7,7 @@ the output.
 | Block | Module | Equation |
 |---|---|---|
 | Source, cable and termination | `cable_sample` in `channel` | x[n] = sum over bits k of b_k p[n - 64 (idle_ui + k)], with b_k = +-1 |
-| CTLE stages hf and mf | `ctle_stage` | gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) |
+| CTLE stages hf and mf | `ctle_stage` | gain (1 + s/wz) (1 + s/wz2) / ((1 + s/wp1) (1 + s/wp3) (1 + s/wp2)) |
 | Limiting stages la1, la2 and the driver | `limiter` | y = pole(clip tanh(gain x / clip)) |
 | Inject pair's shelf on la1's output | `zero_pole` | (1 + s/wz) / (1 + s/wp) |
 | Offset loop | `offset_loop` | dv_corr/dt = -2 pi loop_ugf_hz / (la2_gain drv_gain) sensed |
@@ -15,7 +15,8 @@ the output.
 
 The pulse response p is applied bit by bit, so a sample costs about L/64 multiply-adds for a pulse of
 L samples. Each CTLE stage is computed as a direct term wp1/wz plus (1 - wp1/wz) times a one-pole
-low-pass at wp1, then the gain and the pole at wp2. Every pole is ramp-invariant (a = exp(-w dt),
+low-pass at wp1, then the second pair wz2 over wp3 as a zero over a pole, then the gain and the pole at
+wp2. A second pair with wz2 = wp3 is transparent. Every pole is ramp-invariant (a = exp(-w dt),
 b0 = 1 - (1 - a)/(w dt), b1 = (1 - a)/(w dt) - a), so its samples are exact for an input that is linear
 between them, also for poles near 10 GHz.
 
@@ -37,13 +38,14 @@ model/run_model.py reads and checks the input files, generates the bits with ben
 compiles the model with Verilator into the build folder, and runs it:
 
 ```
-python3 model/run_model.py --params P --pulse F --pattern prbs7|prbs15 [--bits N] --build DIR --out WAVE [--trace]
+python3 model/run_model.py --params P --pulse F --pattern prbs7|prbs15|prbs15-piece [--bits N] --build DIR --out WAVE [--trace]
 ```
 
 | Option | Meaning |
 |---|---|
 | `--pattern prbs7` | RECORD_BITS = 300 bits of PRBS7, as the eye benches play, or N bits with `--bits N` |
 | `--pattern prbs15` | The whole PRBS15 period played twice (65,534 bits), so that the offset loop has settled to the pattern before the second period |
+| `--pattern prbs15-piece` | The 600-bit piece of PRBS15 with its runs of 15 ones and 14 zeros that the transistor piece bench plays (benches/prbs15_piece.inc) |
 | `--trace` | Adds the internal stages' columns to the wave |
 | `--compile-only` | Compiles into DIR and stops |
 | `--no-compile` | Runs the model already compiled in DIR |
@@ -92,6 +94,7 @@ duplicate, or a value that is not a finite number fails the run.
 | idle_ui | UI | whole number, 0 or more |
 | hf_gain, mf_gain | | positive |
 | hf_zero_hz, hf_pole1_hz, hf_pole2_hz, mf_zero_hz, mf_pole1_hz, mf_pole2_hz | Hz | positive |
+| hf_zero2_hz, hf_pole3_hz, mf_zero2_hz, mf_pole3_hz | Hz | positive; equal values leave the second pair transparent |
 | la1_gain, la2_gain, drv_gain | | positive |
 | la1_clip_v, la2_clip_v, drv_clip_v | V | positive |
 | la1_pole_hz, la2_pole_hz, drv_pole_hz | Hz | positive |
@@ -104,6 +107,19 @@ The pulse file holds one value a line (volts), p[0] first, where p[n] is the dif
 the CTLE input at t_b + n dt after a single +1 bit that starts at t_b, over a zero baseline. It must
 hold 40 to 1024 unit intervals (2,560 to 65,536 samples). A PRBS7 record may hold at most 131,072
 bits.
+
+## Fitting
+
+model/characterise.py fits every parameter at a corner from its own runs of the channel: the pulse
+response of 96 unit intervals at the CTLE input, each stage's AC response from 1 kHz to 5 GHz, a slow
+ramp for the clip levels, and the closed loop's low cut-off. Each CTLE stage is fitted from 5 MHz to
+5 GHz, first with one zero-pole pair and its output pole, then with a second pair, with the band from
+40 to 700 MHz weighted threefold. The second pair is kept wherever it lowers the fit error and lands
+within a decade of that band's ends, and the pair with the lower zero is named the first; otherwise
+the second pair is left transparent. la1 is fitted with its shelf, with the band below 300 MHz weighted
+tenfold; la2 and the driver with one pole each. The model bench then runs the model over PRBS7, a whole
+PRBS15 period and the PRBS15 piece, and the transistor eye decks over PRBS7 and the piece, and prints
+both gaps (jitter_gap_ps, piece_jitter_gap_ps).
 
 ## Tests
 
