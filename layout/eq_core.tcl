@@ -416,56 +416,87 @@ proc gate_line {stage kind k} {
 }
 
 # Transmission-gate branches of ctle_hf. Each row holds Ra, the NMOS over
-# the PMOS, and Rb. The gate strips alternate between a and b, so a joins a
-# metal2 band over the upper half of both devices and b one over the lower
-# half; the bands end on metal3 bars either side. The PMOS well is tied to a.
+# the PMOS, and Rb. Each device is drawn as two mirrored halves either side of
+# the axis, and every strip pattern and band is mirrored with a and b
+# exchanged, so both nodes carry the same diffusion and wiring. A strip joins
+# a through a metal2 band over the upper half of the devices and b through one
+# over the lower half. Both bands run from bar to bar, so that the code lines
+# between the bars cross a and b alike. Each PMOS half sits in a well of its
+# own, tied to its own side (a on the left, b on the right).
 proc hf_branches {} {
     global size row geometry trunk_half gate_row short_l
     set trunk $geometry(hf,trunk)
     set bar_inner 7.0
     set bar_outer 8.0
+    set band_end [expr {$bar_inner - 0.3}]
     set head_edge 8.8
     foreach k {0 1 2} {
         set base [expr {$row(array) + $k * $gate_row}]
         set yp [expr {$base + 3.6}]
         set yn [expr {$yp + 6.0}]
         set yc [expr {$yp + 3.0}]
-        set nf [lindex $size(hf,gate_ng) $k]
-        set unit [expr {[lindex $size(hf,gate_w) $k] / $nf}]
+        set nf [expr {[lindex $size(hf,gate_ng) $k] / 2}]
+        set unit [expr {[lindex $size(hf,gate_w) $k] / [lindex $size(hf,gate_ng) $k]}]
         set last [expr {$nf * 0.255}]
         set active [expr {$last + 0.15}]
 
-        device TGn${k}_hf sg13_lv_nmos 0 $yn 0 w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
-        device TGp${k}_hf sg13_lv_pmos 0 $yp 0 w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
-        foreach y [list $yn $yp] {
-            for {set strip 0} {$strip <= $nf} {incr strip} {
-                set x [expr {($strip - $nf / 2.0) * 0.51}]
-                if {$strip % 2 == 0} {
-                    via 1 [expr {$x - 0.1}] [expr {$y + 0.25}] [expr {$x + 0.1}] [expr {$y + 2.3}]
-                } else {
-                    via 1 [expr {$x - 0.1}] [expr {$y - 2.3}] [expr {$x + 0.1}] [expr {$y - 0.25}]
+        # Half centres: the wells of the PMOS halves keep 1.8 um apart.
+        set centre [expr {$active + 1.25}]
+        set reach [expr {$centre + $active}]
+
+        foreach side {-1 1} half {a b} {
+            set x [expr {$side * $centre}]
+            set orient [expr {$side < 0 ? "0" : "h"}]
+            device TGn${k}${half}_hf sg13_lv_nmos $x $yn $orient w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+            device TGp${k}${half}_hf sg13_lv_pmos $x $yp $orient w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+
+            # outer strips of a half on its own side's node
+            foreach y [list $yn $yp] {
+                for {set strip 0} {$strip <= $nf} {incr strip} {
+                    set strip_x [expr {$x + ($strip - $nf / 2.0) * 0.51}]
+                    set own [expr {$strip % 2 == 0}]
+                    if {($side < 0) == $own} {
+                        via 1 [expr {$strip_x - 0.1}] [expr {$y + 0.25}] [expr {$strip_x + 0.1}] [expr {$y + 2.3}]
+                    } else {
+                        via 1 [expr {$strip_x - 0.1}] [expr {$y - 2.3}] [expr {$strip_x + 0.1}] [expr {$y - 0.25}]
+                    }
                 }
             }
-            rect metal2 [expr {-$bar_outer}] [expr {$y + 0.2}] [expr {$last + 0.15}] [expr {$y + 2.35}]
-            rect metal2 [expr {-$last - 0.15}] [expr {$y - 2.35}] $bar_outer [expr {$y - 0.2}]
-        }
-        foreach x1 [list [expr {-$bar_outer}] $bar_inner] x2 [list [expr {-$bar_inner}] $bar_outer] \
-            y1 [list [expr {$yp + 0.2}] [expr {$yp - 2.35}]] y2 [list [expr {$yn + 2.35}] [expr {$yn - 0.2}]] {
-            rect metal2 $x1 $y1 $x2 $y2
-            via 2 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+
+            # well and its tie on the outer side, into the band of its node
+            set edge [expr {$side * $reach}]
+            set y_tie [expr {$side < 0 ? $yp + 0.85 : $yp - 0.85}]
+            rect nwell $edge [expr {$yp - 2.81}] [expr {$edge + $side * 1.4}] [expr {$yp + 2.81}]
+            ntap [expr {min($edge + $side * 0.5, $edge + $side * 1.1)}] [expr {$yp - 1.5}] \
+                [expr {max($edge + $side * 0.5, $edge + $side * 1.1)}] [expr {$yp + 1.5}]
+            via 1 [expr {$edge + $side * 0.65}] [expr {$y_tie - 0.55}] [expr {$edge + $side * 0.95}] [expr {$y_tie + 0.55}]
         }
 
-        # well tie to a, on the left of the PMOS
-        rect nwell [expr {-$active - 1.4}] [expr {$yp - 2.81}] [expr {-$active}] [expr {$yp + 2.81}]
-        ntap [expr {-$active - 1.1}] [expr {$yp - 1.5}] [expr {-$active - 0.5}] [expr {$yp + 1.5}]
-        via 1 [expr {-$active - 0.95}] [expr {$yp + 0.3}] [expr {-$active - 0.65}] [expr {$yp + 1.4}]
+        # bands and bars, a on the left and b on the right
+        foreach y [list $yn $yp] {
+            rect metal2 [expr {-$bar_outer}] [expr {$y + 0.2}] $band_end [expr {$y + 2.35}]
+            rect metal2 [expr {-$band_end}] [expr {$y - 2.35}] $bar_outer [expr {$y - 0.2}]
+        }
+        foreach side {-1 1} {
+            set x1 [expr {$side * $bar_inner}]
+            set x2 [expr {$side * $bar_outer}]
+            rect metal2 $x1 [expr {$yp - 2.35}] $x2 [expr {$yn + 2.35}]
+            via 2 [expr {min($x1, $x2) + 0.15}] [expr {$yp - 2.2}] [expr {max($x1, $x2) - 0.15}] [expr {$yn + 2.2}]
+        }
+
+        # gate bars of both halves joined at both ends
+        foreach y [list $yn $yp] {
+            foreach edge {-2.8 2.64} {
+                rect metal1 [expr {-$reach + 0.15}] [expr {$y + $edge}] [expr {$reach - 0.15}] [expr {$y + $edge + 0.16}]
+            }
+        }
 
         # gates: g on the NMOS top bar, h on the PMOS bottom bar, each bar
         # drawn out to its line from the buffers
         foreach kind {g h} y [list [expr {$yn + 2.64}] [expr {$yp - 2.8}]] direction {1 -1} {
             set line [gate_line hf $kind $k]
-            set low [expr {min($line - 0.15, -$last)}]
-            set high [expr {max($line + 0.15, $last)}]
+            set low [expr {min($line - 0.15, -$reach + 0.15)}]
+            set high [expr {max($line + 0.15, $reach - 0.15)}]
             rect metal1 $low $y $high [expr {$y + 0.16}]
             set edge [expr {$direction > 0 ? $y + 0.16 : $y}]
             set cut [gate_stub $line $edge $direction]
