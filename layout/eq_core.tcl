@@ -271,10 +271,14 @@ proc stage_core {stage} {
     rect metal3 [expr {-$half}] $row(vdd) $half [expr {$row(vdd) + 2.5}]
     via 3 [expr {-$half + 0.3}] [expr {$row(vdd) + 0.3}] [expr {$half - 0.3}] [expr {$row(vdd) + 2.2}]
 
-    # Input pair in ABBA, the right half mirrored, with one band a net across
-    # it. Drain strips carry metal2 only under their own band, because full
-    # metal2 strips couple each drain to its source. The source bands are
-    # taller, for more vias on each strip.
+    # Input pair in ABBA, the right half mirrored, under four bands: two
+    # source rows, then two drain rows. The right half holds the mirror image
+    # of the left with every net swapped for its partner (sn sp outp outn
+    # from the bottom on the left, sp sn outn outp on the right), so that each
+    # source lies beside the far side's drain for the same length and both
+    # sides meet the same neighbours. Drain strips carry metal2 only under
+    # their own band, because full metal2 strips couple each drain to its
+    # source. The source bands are taller, for more vias on each strip.
     set pair_l $size($stage,pair_l)
     set pitch [expr {$pair_l + 0.38}]
     set finger [expr {$size($stage,pair_w) / $size($stage,pair_ng)}]
@@ -286,15 +290,20 @@ proc stage_core {stage} {
     set drain_band 1.2
     set source_band [expr {($finger - 2.4) / 2.0 - $drain_band}]
     set low [expr {$pair_y - $finger / 2.0 + 0.3}]
-    foreach net {sn sp outp outn} {
-        set band($net) [expr {[string match s* $net] ? $source_band : $drain_band}]
-        set band_low($net) $low
-        set low [expr {$low + $band($net) + 0.6}]
+    foreach band {1 2 3 4} {
+        set band_low($band) $low
+        set band_high($band) [expr {$low + ($band <= 2 ? $source_band : $drain_band)}]
+        set low [expr {$band_high($band) + 0.6}]
+    }
+    array set band_of {
+        left,sn 1 left,sp 2 left,outp 3 left,outn 4
+        right,sp 1 right,sn 2 right,outn 3 right,outp 4
     }
     set index 0
     foreach role {A B B A} {
         set x [expr {($index - 1.5) * $step}]
         set flip [expr {$index < 2 ? 1 : -1}]
+        set part [expr {$index < 2 ? "left" : "right"}]
         device M${role}${index}_$stage sg13_lv_nmos $x $pair_y [expr {$index < 2 ? "0" : "h"}] \
             w $finger l $pair_l nf $unit_nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
         for {set strip 0} {$strip <= $unit_nf} {incr strip} {
@@ -304,9 +313,10 @@ proc stage_core {stage} {
             } else {
                 set net [expr {$role eq "A" ? "sp" : "sn"}]
             }
-            via 1 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band($net) - 0.05}]
+            set band $band_of($part,$net)
+            via 1 [expr {$strip_x - 0.1}] [expr {$band_low($band) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_high($band) - 0.05}]
             if {[string match out* $net]} {
-                via 2 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band($net) - 0.05}]
+                via 2 [expr {$strip_x - 0.1}] [expr {$band_low($band) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_high($band) - 0.05}]
             }
         }
 
@@ -321,19 +331,45 @@ proc stage_core {stage} {
     set pair_edge [expr {1.5 * $step + $unit / 2.0}]
     rect metal3 [expr {-$pair_edge}] $row(gate_a) $pair_edge [expr {$row(gate_a) + 0.5}]
     rect metal3 [expr {-$pair_edge}] $row(gate_b) $pair_edge [expr {$row(gate_b) + 0.5}]
-    rect metal3 [expr {-$pair_edge}] $band_low(outn) $pair_edge [expr {$band_low(outn) + $band(outn)}]
-    rect metal3 [expr {-$pair_edge}] $band_low(outp) $pair_edge [expr {$band_low(outp) + $band(outp)}]
 
-    # Source bands carry metal2 over the pair, so that every strip's via1
-    # column feeds one via2 array, and metal3 and metal4 out to the trunk.
-    foreach net {sp sn} from [list [expr {-$trunk - $trunk_half}] [expr {-$pair_edge + $step}]] \
-        to [list $pair_edge [expr {$trunk + $trunk_half}]] {
-        set top [expr {$band_low($net) + $band($net)}]
-        rect metal2 [expr {-$pair_edge + 0.2}] $band_low($net) [expr {$pair_edge - 0.2}] $top
-        via 2 [expr {-$pair_edge + 0.35}] [expr {$band_low($net) + 0.15}] [expr {$pair_edge - 0.35}] [expr {$top - 0.15}]
-        rect metal3 $from $band_low($net) $to $top
-        rect metal4 $from $band_low($net) $to $top
-        via 3 [expr {$from + 0.2}] [expr {$band_low($net) + 0.2}] [expr {$to - 0.2}] [expr {$top - 0.2}]
+    # Drain bands, crossing over in the gap on the axis: outn on metal3, outp
+    # through a metal4 bridge over it
+    rect metal3 [expr {-$pair_edge}] $band_low(3) -0.41 $band_high(3)
+    rect metal3 [expr {-$pair_edge}] $band_low(4) 0.2 $band_high(4)
+    rect metal3 -0.2 $band_low(3) $pair_edge $band_high(3)
+    rect metal3 0.41 $band_low(4) $pair_edge $band_high(4)
+    rect metal3 -0.2 $band_low(3) 0.2 $band_high(4)
+    rect metal4 -2.0 $band_low(3) 0.2 $band_high(3)
+    rect metal4 -0.2 $band_low(3) 0.2 $band_high(4)
+    rect metal4 -0.2 $band_low(4) 2.0 $band_high(4)
+    via 3 -1.9 [expr {$band_low(3) + 0.1}] -0.5 [expr {$band_high(3) - 0.1}]
+    via 3 0.5 [expr {$band_low(4) + 0.1}] 1.9 [expr {$band_high(4) - 0.1}]
+
+    # Source bands: metal2 over each half, so that every strip's via1 column
+    # feeds one via2 array, and metal3 and metal4 out to the trunks, which
+    # both leave from the second row. sp crosses over on metal3, sn on metal4.
+    set outer [expr {$trunk + $trunk_half}]
+    foreach side {-1 1} {
+        foreach band {1 2} {
+            set x1 [expr {$side * ($pair_edge - 0.2)}]
+            set x2 [expr {$side * 0.3}]
+            rect metal2 $x1 $band_low($band) $x2 $band_high($band)
+            via 2 [expr {$x1 - $side * 0.15}] [expr {$band_low($band) + 0.15}] [expr {$side * 0.5}] [expr {$band_high($band) - 0.15}]
+        }
+    }
+    rect metal3 [expr {-$outer}] $band_low(2) 0.2 $band_high(2)
+    rect metal3 -0.2 $band_low(1) 0.2 $band_high(2)
+    rect metal3 -0.2 $band_low(1) $pair_edge $band_high(1)
+    rect metal3 [expr {-$pair_edge}] $band_low(1) -0.45 $band_high(1)
+    rect metal3 0.45 $band_low(2) $outer $band_high(2)
+    rect metal4 [expr {-$pair_edge}] $band_low(1) 0.2 $band_high(1)
+    rect metal4 -0.2 $band_low(1) 0.2 $band_high(2)
+    rect metal4 -0.2 $band_low(2) $outer $band_high(2)
+    rect metal4 [expr {-$outer}] $band_low(2) -0.45 $band_high(2)
+    rect metal4 0.45 $band_low(1) $pair_edge $band_high(1)
+    foreach side {-1 1} {
+        via 3 [expr {$side * ($outer - 0.2)}] [expr {$band_low(2) + 0.2}] [expr {$side * 0.65}] [expr {$band_high(2) - 0.2}]
+        via 3 [expr {$side * ($pair_edge - 0.2)}] [expr {$band_low(1) + 0.2}] [expr {$side * 0.65}] [expr {$band_high(1) - 0.2}]
     }
 
     # dummies, with gate, drain and source tied down to the tap strip
@@ -343,12 +379,14 @@ proc stage_core {stage} {
         rect metal1 [expr {$x - 0.66}] [expr {$row(tap_high) + 0.3}] [expr {$x + 0.66}] [expr {$pair_y - $finger / 2.0 + 0.3}]
     }
 
-    # drains up to the load straps
-    foreach net {outn outp} x {-0.8 0.8} {
+    # drain columns up to the load straps, each from its upper band
+    foreach net {outn outp} side {-1 1} {
         set strap $row(out_[string index $net end])
-        rect metal4 [expr {$x - 0.36}] [expr {$band_low($net) + 0.05}] [expr {$x + 0.36}] [expr {$strap + 0.5}]
-        via 3 [expr {$x - 0.31}] [expr {$band_low($net) + 0.1}] [expr {$x + 0.31}] [expr {$band_low($net) + $band($net) - 0.1}]
-        via 3 [expr {$x - 0.31}] [expr {$strap + 0.05}] [expr {$x + 0.31}] [expr {$strap + 0.45}]
+        set x1 [expr {$side * 0.45}]
+        set x2 [expr {$side * 1.25}]
+        rect metal4 $x1 [expr {$band_low(4) + 0.05}] $x2 [expr {$strap + 0.5}]
+        via 3 [expr {$x1 + $side * 0.05}] [expr {$band_low(4) + 0.1}] [expr {$x2 - $side * 0.05}] [expr {$band_high(4) - 0.1}]
+        via 3 [expr {$x1 + $side * 0.05}] [expr {$strap + 0.05}] [expr {$x2 - $side * 0.05}] [expr {$strap + 0.45}]
     }
 
     # Tails mirrored about the axis. Drains join a metal3 band over their
@@ -397,7 +435,7 @@ proc stage_core {stage} {
     # source trunks, sp on the left and sn on the right, metal4 under metal5
     foreach side {-1 1} net {sp sn} {
         set x [expr {$side * $trunk}]
-        set top [expr {$band_low($net) + $band($net)}]
+        set top $band_high(2)
         set bottom $geometry($stage,trunk_bottom)
         rect metal4 [expr {$x - $trunk_half}] $bottom [expr {$x + $trunk_half}] $top
         via 4 [expr {$x - $trunk_half + 0.2}] [expr {$bottom + 0.2}] [expr {$x + $trunk_half - 0.2}] [expr {$top - 0.2}]
