@@ -217,11 +217,11 @@ set row(tail)      [expr {$row(vss) + 5.0}]
 set row(nbias)     [expr {$row(tail) + $tail_finger / 2.0 + 0.58}]
 set row(tap_high)  [expr {$row(tail) + $tail_finger / 2.0 + 1.4}]
 set row(pair)      [expr {$row(tap_high) + 0.5 + 1.2 + $pair_finger / 2.0}]
-set row(gate_b)    [expr {$row(pair) + $pair_finger / 2.0 + 1.0}]
-set row(gate_a)    [expr {$row(gate_b) + 1.0}]
-set row(out_p)     [expr {$row(gate_a) + 1.0}]
-set row(out_n)     [expr {$row(out_p) + 1.0}]
-set row(load)      [expr {$row(out_n) + 1.0 + $load_l / 2.0 + 0.425}]
+set row(line1)     [expr {$row(pair) + $pair_finger / 2.0 + 1.0}]
+set row(line2)     [expr {$row(line1) + 1.0}]
+set row(line3)     [expr {$row(line2) + 1.0}]
+set row(line4)     [expr {$row(line3) + 1.0}]
+set row(load)      [expr {$row(line4) + 1.0 + $load_l / 2.0 + 0.425}]
 set row(vdd)       [expr {$row(load) + $load_l / 2.0 - 0.1}]
 set row(top)       [expr {$row(vdd) + 3.1}]
 set height         [expr {$row(top) + 0.5}]
@@ -232,6 +232,36 @@ set geometry(hf,trunk) 29.0
 set geometry(hf,half)  34.0
 set geometry(mf,trunk) 14.0
 set geometry(mf,half)  64.5
+
+# Gate lines and output straps, from the bottom: the right half is the
+# left one mirrored with every net swapped for its partner, and the lines
+# cross over on the axis.
+array set line_of {
+    left,gate_b 1 left,gate_a 2 left,out_p 3 left,out_n 4
+    right,gate_a 1 right,gate_b 2 right,out_n 3 right,out_p 4
+}
+
+proc line_y {part role} {
+    global row line_of
+    return $row(line$line_of($part,$role))
+}
+
+# Two lines of 0.5 um that swap rows on the axis: the lower left one rises
+# to the upper right on metal3, and the upper left one passes under it on
+# metal2 to the lower right.
+proc crossover {low reach} {
+    set high [expr {$low + 1.0}]
+    rect metal3 [expr {-$reach}] $low 0.2 [expr {$low + 0.5}]
+    rect metal3 -0.2 $low 0.2 [expr {$high + 0.5}]
+    rect metal3 -0.2 $high $reach [expr {$high + 0.5}]
+    rect metal3 [expr {-$reach}] $high -0.45 [expr {$high + 0.5}]
+    rect metal3 0.45 $low $reach [expr {$low + 0.5}]
+    rect metal2 -1.1 $high 0.2 [expr {$high + 0.5}]
+    rect metal2 -0.2 $low 0.2 [expr {$high + 0.5}]
+    rect metal2 -0.2 $low 1.1 [expr {$low + 0.5}]
+    via 2 -1.0 [expr {$high + 0.15}] -0.6 [expr {$high + 0.35}]
+    via 2 0.6 [expr {$low + 0.15}] 1.0 [expr {$low + 0.35}]
+}
 
 # Loads, pair, tails and source trunks of one stage about the axis ax
 proc stage_core {stage} {
@@ -246,7 +276,7 @@ proc stage_core {stage} {
         ptap [expr {-$half}] $y $half [expr {$y + 0.5}]
     }
 
-    # Loads, each split into two parallel fingers, interleaved Rp Rn Rp Rn
+    # Loads, each split into two parallel fingers, placed Rp Rn Rn Rp
     set load_w [expr {$size($stage,load_w) / 2.0}]
     set load_l $size($stage,load_l)
     set pad_half [expr {$load_w / 2.0 - 0.07}]
@@ -254,18 +284,16 @@ proc stage_core {stage} {
     set pad_low [expr {$load_y - $load_l / 2.0 - 0.425}]
     set pad_high [expr {$load_y + $load_l / 2.0 + 0.055}]
     set index 0
-    foreach role {p n p n} {
+    foreach role {p n n p} {
         set x [expr {($index - 1.5) * ($load_w + 1.5)}]
         device R${role}${index}_$stage rppd $x $load_y 0 w $load_w l $load_l bar 0 guard 0
-        set strap $row(out_$role)
+        set strap [line_y [expr {$index < 2 ? "left" : "right"}] out_$role]
         rect metal2 [expr {$x - 0.3}] $strap [expr {$x + 0.3}] [expr {$pad_low + 0.1}]
         via 2 [expr {$x - 0.2}] [expr {$strap + 0.05}] [expr {$x + 0.2}] [expr {$strap + 0.45}]
         via 2 [expr {$x - $pad_half + 0.05}] [expr {$pad_high + 0.05}] [expr {$x + $pad_half - 0.05}] [expr {$pad_high + 0.32}]
         incr index
     }
     set load_edge [expr {2 * ($load_w + 1.5) + 0.5}]
-    rect metal3 [expr {-$load_edge}] $row(out_p) $load_edge [expr {$row(out_p) + 0.5}]
-    rect metal3 [expr {-$load_edge}] $row(out_n) $load_edge [expr {$row(out_n) + 0.5}]
 
     # vdd rail on metal3 and metal4
     rect metal3 [expr {-$half}] $row(vdd) $half [expr {$row(vdd) + 2.5}]
@@ -321,7 +349,7 @@ proc stage_core {stage} {
         }
 
         # gate stub up to the line of its input
-        set line [expr {$role eq "A" ? $row(gate_a) : $row(gate_b)}]
+        set line [line_y $part [expr {$role eq "A" ? "gate_a" : "gate_b"}]]
         rect metal1 [expr {$x - 0.15}] [expr {$pair_top + 0.14}] [expr {$x + 0.15}] [expr {$pair_top + 0.6}]
         via 1 [expr {$x - 0.1}] [expr {$pair_top + 0.32}] [expr {$x + 0.1}] [expr {$pair_top + 0.52}]
         rect metal2 [expr {$x - 0.15}] [expr {$pair_top + 0.27}] [expr {$x + 0.15}] [expr {$line + 0.5}]
@@ -329,8 +357,13 @@ proc stage_core {stage} {
         incr index
     }
     set pair_edge [expr {1.5 * $step + $unit / 2.0}]
-    rect metal3 [expr {-$pair_edge}] $row(gate_a) $pair_edge [expr {$row(gate_a) + 0.5}]
-    rect metal3 [expr {-$pair_edge}] $row(gate_b) $pair_edge [expr {$row(gate_b) + 0.5}]
+
+    # Gate lines and straps reach equally far, so that a gate line lies
+    # beside the far side's strap for the same length on either side.
+    set reach [expr {max($pair_edge, $load_edge)}]
+    set geometry($stage,reach) $reach
+    crossover $row(line1) $reach
+    crossover $row(line3) $reach
 
     # Drain bands, crossing over in the gap on the axis: outn on metal3, outp
     # through a metal4 bridge over it
@@ -380,8 +413,8 @@ proc stage_core {stage} {
     }
 
     # drain columns up to the load straps, each from its upper band
-    foreach net {outn outp} side {-1 1} {
-        set strap $row(out_[string index $net end])
+    foreach side {-1 1} {
+        set strap $row(line4)
         set x1 [expr {$side * 0.45}]
         set x2 [expr {$side * 1.25}]
         rect metal4 $x1 [expr {$band_low(4) + 0.05}] $x2 [expr {$strap + 0.5}]
@@ -889,18 +922,33 @@ foreach x [list 1.7 [expr {2 * $x_hf - 1.7}]] {
     vias 2 4 [expr {$x - 0.3}] [expr {$row(vdd_low) + 0.1}] [expr {$x + 0.3}] [expr {$row(vdd_low) + 0.5}]
 }
 
+# Lines between a stage and the block edge cross over halfway, so that
+# either line of a pair runs half its length on each row.
+proc edge_crossover {x low} {
+    global ax
+    set saved $ax
+    set ax $x
+    crossover $low 1.5
+    set ax $saved
+}
+
 # hf inputs from the left edge
-foreach name {inp inn} line [list $row(gate_a) $row(gate_b)] {
-    rect metal3 0 $line $x_hf [expr {$line + 0.5}]
-    pin $name metal3 0 $line 0.5 [expr {$line + 0.5}]
+set x_in [expr {($x_hf - $geometry(hf,reach)) / 2.0}]
+edge_crossover $x_in $row(line1)
+foreach name {inp inn} line [list [line_y left gate_a] [line_y left gate_b]] \
+    edge [list [line_y left gate_b] [line_y left gate_a]] {
+    rect metal3 [expr {$x_in + 1.3}] $line [expr {$x_hf - 1.0}] [expr {$line + 0.5}]
+    rect metal3 0 $edge [expr {$x_in - 1.3}] [expr {$edge + 0.5}]
+    pin $name metal3 0 $edge 0.5 [expr {$edge + 0.5}]
 }
 
 # hf outputs down to the mf gate lines
 set mid_p [expr {$x_mf - 20.0}]
 set mid_n [expr {$x_mf - 18.5}]
-foreach net {midp midn} x [list $mid_p $mid_n] from [list $row(out_p) $row(out_n)] to [list $row(gate_a) $row(gate_b)] {
-    rect metal3 $x_hf $from [expr {$x + 0.3}] [expr {$from + 0.5}]
-    rect metal3 $x $to $x_mf [expr {$to + 0.5}]
+foreach net {midp midn} x [list $mid_p $mid_n] from [list [line_y right out_p] [line_y right out_n]] \
+    to [list [line_y left gate_a] [line_y left gate_b]] {
+    rect metal3 [expr {$x_hf + 1.0}] $from [expr {$x + 0.3}] [expr {$from + 0.5}]
+    rect metal3 [expr {$x - 0.3}] $to [expr {$x_mf - 1.0}] [expr {$to + 0.5}]
     rect metal4 [expr {$x - 0.3}] $to [expr {$x + 0.3}] [expr {$from + 0.5}]
     via 3 [expr {$x - 0.2}] [expr {$from + 0.05}] [expr {$x + 0.2}] [expr {$from + 0.45}]
     via 3 [expr {$x - 0.2}] [expr {$to + 0.05}] [expr {$x + 0.2}] [expr {$to + 0.45}]
@@ -912,9 +960,13 @@ foreach net {midp midn} x [list $mid_p $mid_n] from [list $row(out_p) $row(out_n
 }
 
 # mf outputs to the right edge
-foreach name {outp outn} line [list $row(out_p) $row(out_n)] {
-    rect metal3 $x_mf $line $width [expr {$line + 0.5}]
-    pin $name metal3 [expr {$width - 0.5}] $line $width [expr {$line + 0.5}]
+set x_out [expr {($x_mf + $geometry(mf,reach) + $width) / 2.0}]
+edge_crossover $x_out $row(line3)
+foreach name {outp outn} line [list [line_y right out_p] [line_y right out_n]] \
+    edge [list [line_y right out_n] [line_y right out_p]] {
+    rect metal3 [expr {$x_mf + 1.0}] $line [expr {$x_out - 1.3}] [expr {$line + 0.5}]
+    rect metal3 [expr {$x_out + 1.3}] $edge $width [expr {$edge + 0.5}]
+    pin $name metal3 [expr {$width - 0.5}] $edge $width [expr {$edge + 0.5}]
 }
 
 # bias and supplies, labelled between the stages
