@@ -932,6 +932,19 @@ proc edge_crossover {x low} {
     set ax $saved
 }
 
+# vss shields on metal5 and TopMetal1 in the tap column between the stages,
+# because ctle_hf's sn trunk faces the ca end of ctle_mf's shelf there and
+# would couple to it alone, and in the left edge column, where the shield
+# loads the sp trunk as the other loads sn
+set shield_top [expr {$row(vss) + 1.6}]
+foreach x1 [list [expr {$x_mid - 0.8}] 0] x2 [list [expr {$x_mid + 0.8}] 1.2] \
+    top_x1 [list [expr {$x_mid - 1.25}] 0] top_x2 [list [expr {$x_mid + 0.4}] 1.65] via_x [list $x_mid 0.5] {
+    rect metal5 $x1 $row(array) $x2 $shield_top
+    rect metal6 $top_x1 $row(array) $top_x2 $shield_top
+    rect via5 [expr {$via_x - 0.3}] [expr {$row(array) + 0.4}] [expr {$via_x + 0.3}] [expr {$shield_top - 0.4}]
+    vias 3 5 [expr {$via_x - 0.3}] [expr {$row(vss) + 0.3}] [expr {$via_x + 0.3}] [expr {$row(vss) + 1.5}]
+}
+
 # hf inputs from the left edge
 set x_in [expr {($x_hf - $geometry(hf,reach)) / 2.0}]
 edge_crossover $x_in $row(line1)
