@@ -380,30 +380,44 @@ proc stage_core {stage} {
 
     # Source bands: metal2 over each half, so that every strip's via1 column
     # feeds one via2 array, and metal3 and metal4 out to the trunks, which
-    # both leave from the second row. sp crosses over on metal3, sn on metal4.
+    # both leave from the second row. sp crosses over on metal3 and sn on
+    # metal4, each over a jog as wide as the lower band's vias allow.
     set outer [expr {$trunk + $trunk_half}]
+    set jog 2.4
     foreach side {-1 1} {
         foreach band {1 2} {
             set x1 [expr {$side * ($pair_edge - 0.2)}]
-            set x2 [expr {$side * 0.3}]
-            rect metal2 $x1 $band_low($band) $x2 $band_high($band)
-            via 2 [expr {$x1 - $side * 0.15}] [expr {$band_low($band) + 0.15}] [expr {$side * 0.5}] [expr {$band_high($band) - 0.15}]
+            rect metal2 $x1 $band_low($band) [expr {$side * 0.3}] $band_high($band)
+            set inner [expr {$side < 0 && $band == 1 ? -$jog - 0.3 : $side * 0.5}]
+            via 2 [expr {$x1 - $side * 0.15}] [expr {$band_low($band) + 0.15}] $inner [expr {$band_high($band) - 0.15}]
         }
     }
     rect metal3 [expr {-$outer}] $band_low(2) 0.2 $band_high(2)
-    rect metal3 -0.2 $band_low(1) 0.2 $band_high(2)
-    rect metal3 -0.2 $band_low(1) $pair_edge $band_high(1)
-    rect metal3 [expr {-$pair_edge}] $band_low(1) -0.45 $band_high(1)
+    rect metal3 [expr {-$jog}] $band_low(1) 0.2 $band_high(2)
+    rect metal3 [expr {-$jog}] $band_low(1) $pair_edge $band_high(1)
+    rect metal3 [expr {-$pair_edge}] $band_low(1) [expr {-$jog - 0.25}] $band_high(1)
     rect metal3 0.45 $band_low(2) $outer $band_high(2)
-    rect metal4 [expr {-$pair_edge}] $band_low(1) 0.2 $band_high(1)
-    rect metal4 -0.2 $band_low(1) 0.2 $band_high(2)
+    rect metal4 [expr {-$pair_edge}] $band_low(1) $jog $band_high(1)
+    rect metal4 -0.2 $band_low(1) $jog $band_high(2)
     rect metal4 -0.2 $band_low(2) $outer $band_high(2)
     rect metal4 [expr {-$outer}] $band_low(2) -0.45 $band_high(2)
-    rect metal4 0.45 $band_low(1) $pair_edge $band_high(1)
+    rect metal4 [expr {$jog + 0.25}] $band_low(1) $pair_edge $band_high(1)
     foreach side {-1 1} {
         via 3 [expr {$side * ($outer - 0.2)}] [expr {$band_low(2) + 0.2}] [expr {$side * 0.65}] [expr {$band_high(2) - 0.2}]
-        via 3 [expr {$side * ($pair_edge - 0.2)}] [expr {$band_low(1) + 0.2}] [expr {$side * 0.65}] [expr {$band_high(1) - 0.2}]
+        via 3 [expr {$side * ($pair_edge - 0.2)}] [expr {$band_low(1) + 0.2}] [expr {$side * ($jog + 0.45)}] [expr {$band_high(1) - 0.2}]
     }
+
+    # metal5 over the metal4 of both sources, for the resistance that the
+    # crossing adds
+    rect metal5 [expr {-$pair_edge}] $band_low(1) $jog $band_high(1)
+    rect metal5 -0.2 $band_low(1) $jog $band_high(2)
+    rect metal5 -0.2 $band_low(2) $outer $band_high(2)
+    rect metal5 [expr {-$outer}] $band_low(2) -0.45 $band_high(2)
+    rect metal5 [expr {$jog + 0.25}] $band_low(1) $pair_edge $band_high(1)
+    via 4 [expr {-$pair_edge + 0.2}] [expr {$band_low(1) + 0.2}] [expr {$jog - 0.2}] [expr {$band_high(1) - 0.2}]
+    via 4 0.0 [expr {$band_low(2) + 0.2}] [expr {$outer - 0.2}] [expr {$band_high(2) - 0.2}]
+    via 4 [expr {-$outer + 0.2}] [expr {$band_low(2) + 0.2}] -0.65 [expr {$band_high(2) - 0.2}]
+    via 4 [expr {$jog + 0.45}] [expr {$band_low(1) + 0.2}] [expr {$pair_edge - 0.2}] [expr {$band_high(1) - 0.2}]
 
     # dummies, with gate, drain and source tied down to the tap strip
     foreach side {-1 1} name {l r} {
