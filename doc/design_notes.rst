@@ -235,6 +235,8 @@ Supply ripple through the drawn core
    -26.1 dB between 80 and 140 kHz at both corners (hand runs of supply_ac). In the drawn core midn
    and outn couple 0.65 and 0.39 fF to vdd against 0.30 and 0.17 fF on midp and outp, and vdd reaches
    eqp - eqn with -43 dB at 631 MHz at ss_cold. Because of this, no row judges supply_ac yet.
+   The drawn core now gives the schematic core's figures at every corner (Layout of the equalizer
+   core, from "PMOS body on one side of each transmission gate" on).
 
 Supply ripple with mismatch
    Over 10 mismatch samples at tt the worst supply gain spreads from -23.6 to -14.2 dB (supply_ac).
@@ -460,6 +462,207 @@ Shelf capacitor fault no longer caught
    of ctle_mf's 4.3 to 5.1 dB. The ctle_boost row (at least 16 dB) does not catch it (`signoff sim
    signoff/channel.toml ctle_ac` at each corner, on a copy with the patch applied and `make layout`
    rerun).
+
+PMOS body on one side of each transmission gate
+   The drawing kept each transmission gate's PMOS in one well tied to the branch's a node, while
+   circuits/ctle_hf.sp now splits it into two halves with their bodies on a and on b. LVS found 12
+   sg13_lv_pmos in the layout against 15 in the schematic, and with that drawing extracted the worst
+   supply gain was -4.46 dB at ss_cold (302 MHz) and -9.48 dB at tt (347 MHz) (`signoff sim
+   signoff/channel.toml supply_ac` at each corner, drawing of commit 1e1210d). Each gate is now drawn
+   as two mirrored halves either side of the stage axis, the NMOS and the PMOS of each half at half
+   the width and fingers, and each PMOS half sits in a well of its own, tied on its outer side to its
+   own node (a on the left, b on the right). The a and b bands run from bar to bar, so that the code
+   lines between the bars cross both nodes alike. LVS matches, and the worst supply gain became
+   -12.37 dB at ss_cold (417 MHz) and -18.44 dB at tt (457 MHz) (same runs, commit 2645982), against
+   -25.10 and -27.43 dB with the schematic core. The rest of the gap came from the wiring, as the
+   notes below describe.
+
+Source beside one drain only
+   Each input pair's bands ran sn, sp, outp, outn from the bottom, so sp lay beside outp over the
+   whole pair and sn beside no drain. In the extracted core midp coupled 4.87 fF to ctle_hf's sp and
+   midn 1.60 fF to its sn, and ctle_mf's outp 2.17 fF to its sp against 0.68 fF on outn and sn
+   (`signoff extract signoff/eq_core.toml`, commit 2645982). The loads carry vdd onto both drains as
+   common mode, and the unequal coupling feeds it into the sources as a differential current. With
+   only the midp-sp capacitor set to the mean of the pair in the extracted netlist, the worst supply
+   gain at ss_cold went from -12.37 to -25.09 dB, the schematic's figure (a hand copy of the
+   supply_ac deck and its netlist). The right half of each pair now holds the left half's mirror
+   image with every net swapped for its partner (sp, sn, outn, outp from the bottom), and the bands
+   cross over in the gap on the axis. sp crosses on metal3 and sn on metal4 over a 2.4 um jog, outn
+   on metal3 and outp through a metal4 bridge, and both source trunks now leave from the second row.
+   midn and midp couple 3.42 and 3.51 fF to sn and sp.
+
+Lines beside one partner only
+   The gate lines and output straps of both stages lay in rows inn, inp, outp, outn from the bottom,
+   so that inp ran beside outp and inn beside no strap. With the pairs crossed over, midn coupled
+   0.76 fF to inn against 2.04 fF from midp to inp, and the mf outputs 0.40 and 1.33 fF to the
+   opposite inputs. These rows now cross over on each stage's axis as the bands do, with the lines
+   and the straps reaching equally far from the axis (the pair's or the loads' edge, whichever is
+   farther), and the loads are placed Rp Rn Rn Rp. The lines from a stage to the block edge (inp and
+   inn at the left, outp and outn at the right) cross over halfway, so that each line runs half its
+   length in each row. midn and midp now couple 1.93 and 1.86 fF to inn and inp, and inp and inn
+   7.44 and 7.30 fF to vss, against 7.60 and 6.90 fF before. A crossing halfway along the lines from
+   ctle_hf to ctle_mf was also tried. It raised midn's coupling to vss to 9.23 fF against 8.89 fF on
+   midp, and it was taken out.
+
+Source trunk beside the shelf
+   ctle_hf's sn trunk faces the ca end of ctle_mf's shelf across the tap column between the stages,
+   and coupled 0.35 fF to ca, which sp had no counterpart for. With the notes above applied, this
+   left a peak of -33.0 dB at 457 MHz in the supply gain at ss_cold, against -36.5 dB with ca and cb
+   made symmetric in the netlist (hand copies of the supply_ac deck, worst from 100 MHz to 1 GHz). A
+   vss shield of metal5 under TopMetal1 now stands in that tap column, joined to the vss strap, and
+   its mirror image stands in the left edge column beside the sp trunk, so that both trunks see the
+   same shield. The shelf no longer couples to ctle_hf's sources.
+
+   With the drawing of commit 095e7af the worst supply gain from 10 kHz to 1 GHz equals the
+   schematic core's at every corner of the channel, because the worst lies between 69 and 158 kHz,
+   below the equalizer's band (`signoff sim signoff/channel.toml supply_ac --corner CORNER`, with
+   --schematic for the schematic column). Above 100 MHz the extracted core stays below the schematic
+   core's own figure (the same decks by hand, worst from 100 MHz to 1 GHz).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Schematic (dB)
+        - Body on a alone (dB)
+        - Halves drawn (dB)
+        - Wiring mirrored (dB)
+        - Above 100 MHz, schematic (dB)
+        - Above 100 MHz, drawn (dB)
+      * - tt
+        - -27.43
+        - -9.48
+        - -18.44
+        - -27.42
+        - -36.2
+        - -40.2
+      * - ss_cold
+        - -25.10
+        - -4.46
+        - -12.37
+        - -25.09
+        - -31.4
+        - -34.5
+      * - ss_hot
+        - -30.14
+        - -13.04
+        - -20.93
+        - -30.14
+        - -38.6
+        - -42.7
+      * - ff_cold
+        - -25.10
+        - -4.63
+        - -16.54
+        - -25.09
+        - -32.4
+        - -35.7
+      * - ss_hot_bcs
+        - -33.20
+        - -17.74
+        - -26.36
+        - -33.19
+        - -38.7
+        - -43.6
+      * - ff_hot_wcs
+        - -27.95
+        - -12.55
+        - -20.51
+        - -27.95
+        - -39.4
+        - -41.5
+      * - ff_hot
+        - -29.97
+        - -13.63
+        - -25.04
+        - -29.97
+        - -39.2
+        - -42.7
+
+   Every signal net now couples to vdd, vss and the code lines within 0.15 fF of its partner, except
+   for the following, which are left as they are (`signoff extract signoff/eq_core.toml`, commit
+   095e7af, floating metal left out).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Nets
+        - Coupled to
+        - First (fF)
+        - Second (fF)
+      * - ca, cb
+        - vss
+        - 45.28
+        - 48.30
+      * - ca, cb
+        - g0 of ctle_mf
+        - 1.76
+        - 2.61
+      * - ca, cb
+        - vdd
+        - 0.78
+        - 0.16
+      * - sp, sn of ctle_hf
+        - vss
+        - 48.22
+        - 48.97
+      * - outn, outp
+        - vss
+        - 5.26
+        - 4.86
+      * - midn, midp
+        - vss
+        - 8.89
+        - 8.63
+      * - a0, b0
+        - g0, g2
+        - 1.22, 0.41
+        - 0.99, 0.62
+      * - a1, b1
+        - g2
+        - 0.41
+        - 0.63
+      * - a0, b0
+        - vdd
+        - 0.02
+        - 0.21
+      * - a2, b2
+        - vss
+        - 2.33
+        - 2.14
+
+Resistance added by the crossing
+   With the first crossover, 0.4 um jogs of metal3 and metal4 and the sn trunk now reaching the second
+   row, the R+C extraction found 0.04 to 0.09 ohm more between ctle_hf's pair sources and its
+   elements, and 0.08 to 0.09 ohm more to ctle_mf's shelf resistors (`signoff extract
+   sweeps/rc_extraction.toml eq_core` and `python3 layout/wire_resistance.py
+   build/extracted/eq_core.spice`). Metal5 now lies
+   over the metal4 of both sources, joined by via4 arrays, and the source jog is 2.4 um wide, a width
+   that keeps both ctle_mf sides at or below their earlier values (1.2, 1.8, 2.0, 2.2, 2.4, 2.6 and
+   3.0 um were tried). The tail returns did not change (0.82 to 0.89 mV in ctle_hf and 1.32 to 1.39 mV
+   in ctle_mf).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Element, pair sources to its terminal
+        - Before, commit 2645982 (ohm)
+        - After, commit 095e7af (ohm)
+      * - ctle_hf Cs halves
+        - 1.11 to 1.45
+        - 1.01 to 1.34
+      * - ctle_hf Rs
+        - 7.36 to 7.39
+        - 7.27 to 7.29
+      * - ctle_hf branches
+        - 7.10 to 13.02
+        - 7.01 to 12.93
+      * - ctle_mf shelf resistors
+        - 3.210 and 3.222
+        - 3.210 and 3.221
+      * - ctle_mf string end segments R0
+        - 3.252 and 3.264
+        - 3.252 and 3.263
 
 Driver and bias
 ---------------
