@@ -384,8 +384,8 @@ Boost lost to the wiring resistance
    With the old drawing extracted with resistance as well as capacitance, the boost at code 7/7 fell
    from 23.59 to 22.00 dB at tt (ctle_ac, `signoff sim ... ctle_ac --corner tt` on commit a438c10
    with capacitance only and with parasitics = "rc"). The redrawn core loses 0.27 dB at tt and
-   0.25 dB at ss_hot_bcs, and 4.1 ps of eye jitter at tt (`make rc-extraction`,
-   runs/rc_extraction_2026-12-22.csv, source_vpp 0.2 V).
+   0.25 dB at ss_hot_bcs, and 4.1 ps of eye jitter at tt (`make rc-extraction` on commit 070af0a,
+   source_vpp 0.2 V; the table of runs/rc_extraction_2026-12-22.csv as committed there).
 
    .. list-table::
       :header-rows: 1
@@ -663,6 +663,51 @@ Resistance added by the crossing
       * - ctle_mf string end segments R0
         - 3.252 and 3.264
         - 3.252 and 3.263
+
+Eye and boost with the mirrored wiring
+   The crossovers, the metal5 over the source bands and the shields add wiring capacitance. Against
+   the drawing with the halves alone (commit 2645982), midp and midn carry 1.8 and 5.2 fF more (75.8
+   and 75.9 fF in all), outp and outn 1.2 and 2.5 fF more, and the sources of both stages 6 to 13 fF
+   more (`signoff extract signoff/eq_core.toml`). With capacitance only, the PRBS7 jitter rose from
+   90.18 to 91.81 ps at tt and from 85.23 to 87.62 ps at ss_hot_bcs, and the eye height fell from
+   364.7 to 363.4 mV and from 167.7 to 166.9 mV (`signoff sim signoff/channel.toml eye --corner
+   tt,ss_hot_bcs --at source_vpp=0.2` on both drawings). The boost at code 7/7 is 19.03 dB at tt,
+   against 19.04 dB before. With resistance extracted as well, the core loses 0.30 dB of boost at tt
+   and 0.27 dB at ss_hot_bcs, and the jitter rises by 5.1 and 2.5 ps (`make rc-extraction`,
+   runs/rc_extraction_2026-12-22.csv, source_vpp 0.2 V). The capacitance-only figures differ from
+   those of the note "Boost lost to the wiring resistance" mainly because the channel changed in
+   between (the inject gates and the 20 ps step of the eye transient), which was not run apart.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, C
+        - tt, R+C
+        - ss_hot_bcs, C
+        - ss_hot_bcs, R+C
+      * - Boost at code 7/7 (dB)
+        - 19.03
+        - 18.73
+        - 18.13
+        - 17.86
+      * - Bit errors
+        - 0
+        - 0
+        - 0
+        - 0
+      * - Peak-to-peak jitter (ps)
+        - 91.81
+        - 96.96
+        - 87.62
+        - 90.10
+      * - Eye height at the slicing phase (mV)
+        - 363.4
+        - 354.7
+        - 166.9
+        - 160.8
+
+   The eye runs with the R+C netlist took 14 min at tt and 23 min at ss_hot_bcs, two at a time.
 
 Driver and bias
 ---------------
