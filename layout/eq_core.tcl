@@ -217,11 +217,11 @@ set row(tail)      [expr {$row(vss) + 5.0}]
 set row(nbias)     [expr {$row(tail) + $tail_finger / 2.0 + 0.58}]
 set row(tap_high)  [expr {$row(tail) + $tail_finger / 2.0 + 1.4}]
 set row(pair)      [expr {$row(tap_high) + 0.5 + 1.2 + $pair_finger / 2.0}]
-set row(gate_b)    [expr {$row(pair) + $pair_finger / 2.0 + 1.0}]
-set row(gate_a)    [expr {$row(gate_b) + 1.0}]
-set row(out_p)     [expr {$row(gate_a) + 1.0}]
-set row(out_n)     [expr {$row(out_p) + 1.0}]
-set row(load)      [expr {$row(out_n) + 1.0 + $load_l / 2.0 + 0.425}]
+set row(line1)     [expr {$row(pair) + $pair_finger / 2.0 + 1.0}]
+set row(line2)     [expr {$row(line1) + 1.0}]
+set row(line3)     [expr {$row(line2) + 1.0}]
+set row(line4)     [expr {$row(line3) + 1.0}]
+set row(load)      [expr {$row(line4) + 1.0 + $load_l / 2.0 + 0.425}]
 set row(vdd)       [expr {$row(load) + $load_l / 2.0 - 0.1}]
 set row(top)       [expr {$row(vdd) + 3.1}]
 set height         [expr {$row(top) + 0.5}]
@@ -232,6 +232,36 @@ set geometry(hf,trunk) 29.0
 set geometry(hf,half)  34.0
 set geometry(mf,trunk) 14.0
 set geometry(mf,half)  64.5
+
+# Gate lines and output straps, from the bottom: the right half is the
+# left one mirrored with every net swapped for its partner, and the lines
+# cross over on the axis.
+array set line_of {
+    left,gate_b 1 left,gate_a 2 left,out_p 3 left,out_n 4
+    right,gate_a 1 right,gate_b 2 right,out_n 3 right,out_p 4
+}
+
+proc line_y {part role} {
+    global row line_of
+    return $row(line$line_of($part,$role))
+}
+
+# Two lines of 0.5 um that swap rows on the axis: the lower left one rises
+# to the upper right on metal3, and the upper left one passes under it on
+# metal2 to the lower right.
+proc crossover {low reach} {
+    set high [expr {$low + 1.0}]
+    rect metal3 [expr {-$reach}] $low 0.2 [expr {$low + 0.5}]
+    rect metal3 -0.2 $low 0.2 [expr {$high + 0.5}]
+    rect metal3 -0.2 $high $reach [expr {$high + 0.5}]
+    rect metal3 [expr {-$reach}] $high -0.45 [expr {$high + 0.5}]
+    rect metal3 0.45 $low $reach [expr {$low + 0.5}]
+    rect metal2 -1.1 $high 0.2 [expr {$high + 0.5}]
+    rect metal2 -0.2 $low 0.2 [expr {$high + 0.5}]
+    rect metal2 -0.2 $low 1.1 [expr {$low + 0.5}]
+    via 2 -1.0 [expr {$high + 0.15}] -0.6 [expr {$high + 0.35}]
+    via 2 0.6 [expr {$low + 0.15}] 1.0 [expr {$low + 0.35}]
+}
 
 # Loads, pair, tails and source trunks of one stage about the axis ax
 proc stage_core {stage} {
@@ -246,7 +276,7 @@ proc stage_core {stage} {
         ptap [expr {-$half}] $y $half [expr {$y + 0.5}]
     }
 
-    # Loads, each split into two parallel fingers, interleaved Rp Rn Rp Rn
+    # Loads, each split into two parallel fingers, placed Rp Rn Rn Rp
     set load_w [expr {$size($stage,load_w) / 2.0}]
     set load_l $size($stage,load_l)
     set pad_half [expr {$load_w / 2.0 - 0.07}]
@@ -254,27 +284,29 @@ proc stage_core {stage} {
     set pad_low [expr {$load_y - $load_l / 2.0 - 0.425}]
     set pad_high [expr {$load_y + $load_l / 2.0 + 0.055}]
     set index 0
-    foreach role {p n p n} {
+    foreach role {p n n p} {
         set x [expr {($index - 1.5) * ($load_w + 1.5)}]
         device R${role}${index}_$stage rppd $x $load_y 0 w $load_w l $load_l bar 0 guard 0
-        set strap $row(out_$role)
+        set strap [line_y [expr {$index < 2 ? "left" : "right"}] out_$role]
         rect metal2 [expr {$x - 0.3}] $strap [expr {$x + 0.3}] [expr {$pad_low + 0.1}]
         via 2 [expr {$x - 0.2}] [expr {$strap + 0.05}] [expr {$x + 0.2}] [expr {$strap + 0.45}]
         via 2 [expr {$x - $pad_half + 0.05}] [expr {$pad_high + 0.05}] [expr {$x + $pad_half - 0.05}] [expr {$pad_high + 0.32}]
         incr index
     }
     set load_edge [expr {2 * ($load_w + 1.5) + 0.5}]
-    rect metal3 [expr {-$load_edge}] $row(out_p) $load_edge [expr {$row(out_p) + 0.5}]
-    rect metal3 [expr {-$load_edge}] $row(out_n) $load_edge [expr {$row(out_n) + 0.5}]
 
     # vdd rail on metal3 and metal4
     rect metal3 [expr {-$half}] $row(vdd) $half [expr {$row(vdd) + 2.5}]
     via 3 [expr {-$half + 0.3}] [expr {$row(vdd) + 0.3}] [expr {$half - 0.3}] [expr {$row(vdd) + 2.2}]
 
-    # Input pair in ABBA, the right half mirrored, with one band a net across
-    # it. Drain strips carry metal2 only under their own band, because full
-    # metal2 strips couple each drain to its source. The source bands are
-    # taller, for more vias on each strip.
+    # Input pair in ABBA, the right half mirrored, under four bands: two
+    # source rows, then two drain rows. The right half holds the mirror image
+    # of the left with every net swapped for its partner (sn sp outp outn
+    # from the bottom on the left, sp sn outn outp on the right), so that each
+    # source lies beside the far side's drain for the same length and both
+    # sides meet the same neighbours. Drain strips carry metal2 only under
+    # their own band, because full metal2 strips couple each drain to its
+    # source. The source bands are taller, for more vias on each strip.
     set pair_l $size($stage,pair_l)
     set pitch [expr {$pair_l + 0.38}]
     set finger [expr {$size($stage,pair_w) / $size($stage,pair_ng)}]
@@ -286,15 +318,20 @@ proc stage_core {stage} {
     set drain_band 1.2
     set source_band [expr {($finger - 2.4) / 2.0 - $drain_band}]
     set low [expr {$pair_y - $finger / 2.0 + 0.3}]
-    foreach net {sn sp outp outn} {
-        set band($net) [expr {[string match s* $net] ? $source_band : $drain_band}]
-        set band_low($net) $low
-        set low [expr {$low + $band($net) + 0.6}]
+    foreach band {1 2 3 4} {
+        set band_low($band) $low
+        set band_high($band) [expr {$low + ($band <= 2 ? $source_band : $drain_band)}]
+        set low [expr {$band_high($band) + 0.6}]
+    }
+    array set band_of {
+        left,sn 1 left,sp 2 left,outp 3 left,outn 4
+        right,sp 1 right,sn 2 right,outn 3 right,outp 4
     }
     set index 0
     foreach role {A B B A} {
         set x [expr {($index - 1.5) * $step}]
         set flip [expr {$index < 2 ? 1 : -1}]
+        set part [expr {$index < 2 ? "left" : "right"}]
         device M${role}${index}_$stage sg13_lv_nmos $x $pair_y [expr {$index < 2 ? "0" : "h"}] \
             w $finger l $pair_l nf $unit_nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
         for {set strip 0} {$strip <= $unit_nf} {incr strip} {
@@ -304,14 +341,15 @@ proc stage_core {stage} {
             } else {
                 set net [expr {$role eq "A" ? "sp" : "sn"}]
             }
-            via 1 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band($net) - 0.05}]
+            set band $band_of($part,$net)
+            via 1 [expr {$strip_x - 0.1}] [expr {$band_low($band) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_high($band) - 0.05}]
             if {[string match out* $net]} {
-                via 2 [expr {$strip_x - 0.1}] [expr {$band_low($net) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_low($net) + $band($net) - 0.05}]
+                via 2 [expr {$strip_x - 0.1}] [expr {$band_low($band) + 0.05}] [expr {$strip_x + 0.1}] [expr {$band_high($band) - 0.05}]
             }
         }
 
         # gate stub up to the line of its input
-        set line [expr {$role eq "A" ? $row(gate_a) : $row(gate_b)}]
+        set line [line_y $part [expr {$role eq "A" ? "gate_a" : "gate_b"}]]
         rect metal1 [expr {$x - 0.15}] [expr {$pair_top + 0.14}] [expr {$x + 0.15}] [expr {$pair_top + 0.6}]
         via 1 [expr {$x - 0.1}] [expr {$pair_top + 0.32}] [expr {$x + 0.1}] [expr {$pair_top + 0.52}]
         rect metal2 [expr {$x - 0.15}] [expr {$pair_top + 0.27}] [expr {$x + 0.15}] [expr {$line + 0.5}]
@@ -319,22 +357,67 @@ proc stage_core {stage} {
         incr index
     }
     set pair_edge [expr {1.5 * $step + $unit / 2.0}]
-    rect metal3 [expr {-$pair_edge}] $row(gate_a) $pair_edge [expr {$row(gate_a) + 0.5}]
-    rect metal3 [expr {-$pair_edge}] $row(gate_b) $pair_edge [expr {$row(gate_b) + 0.5}]
-    rect metal3 [expr {-$pair_edge}] $band_low(outn) $pair_edge [expr {$band_low(outn) + $band(outn)}]
-    rect metal3 [expr {-$pair_edge}] $band_low(outp) $pair_edge [expr {$band_low(outp) + $band(outp)}]
 
-    # Source bands carry metal2 over the pair, so that every strip's via1
-    # column feeds one via2 array, and metal3 and metal4 out to the trunk.
-    foreach net {sp sn} from [list [expr {-$trunk - $trunk_half}] [expr {-$pair_edge + $step}]] \
-        to [list $pair_edge [expr {$trunk + $trunk_half}]] {
-        set top [expr {$band_low($net) + $band($net)}]
-        rect metal2 [expr {-$pair_edge + 0.2}] $band_low($net) [expr {$pair_edge - 0.2}] $top
-        via 2 [expr {-$pair_edge + 0.35}] [expr {$band_low($net) + 0.15}] [expr {$pair_edge - 0.35}] [expr {$top - 0.15}]
-        rect metal3 $from $band_low($net) $to $top
-        rect metal4 $from $band_low($net) $to $top
-        via 3 [expr {$from + 0.2}] [expr {$band_low($net) + 0.2}] [expr {$to - 0.2}] [expr {$top - 0.2}]
+    # Gate lines and straps reach equally far, so that a gate line lies
+    # beside the far side's strap for the same length on either side.
+    set reach [expr {max($pair_edge, $load_edge)}]
+    set geometry($stage,reach) $reach
+    crossover $row(line1) $reach
+    crossover $row(line3) $reach
+
+    # Drain bands, crossing over in the gap on the axis: outn on metal3, outp
+    # through a metal4 bridge over it
+    rect metal3 [expr {-$pair_edge}] $band_low(3) -0.41 $band_high(3)
+    rect metal3 [expr {-$pair_edge}] $band_low(4) 0.2 $band_high(4)
+    rect metal3 -0.2 $band_low(3) $pair_edge $band_high(3)
+    rect metal3 0.41 $band_low(4) $pair_edge $band_high(4)
+    rect metal3 -0.2 $band_low(3) 0.2 $band_high(4)
+    rect metal4 -2.0 $band_low(3) 0.2 $band_high(3)
+    rect metal4 -0.2 $band_low(3) 0.2 $band_high(4)
+    rect metal4 -0.2 $band_low(4) 2.0 $band_high(4)
+    via 3 -1.9 [expr {$band_low(3) + 0.1}] -0.5 [expr {$band_high(3) - 0.1}]
+    via 3 0.5 [expr {$band_low(4) + 0.1}] 1.9 [expr {$band_high(4) - 0.1}]
+
+    # Source bands: metal2 over each half, so that every strip's via1 column
+    # feeds one via2 array, and metal3 and metal4 out to the trunks, which
+    # both leave from the second row. sp crosses over on metal3 and sn on
+    # metal4, each over a jog as wide as the lower band's vias allow.
+    set outer [expr {$trunk + $trunk_half}]
+    set jog 2.4
+    foreach side {-1 1} {
+        foreach band {1 2} {
+            set x1 [expr {$side * ($pair_edge - 0.2)}]
+            rect metal2 $x1 $band_low($band) [expr {$side * 0.3}] $band_high($band)
+            set inner [expr {$side < 0 && $band == 1 ? -$jog - 0.3 : $side * 0.5}]
+            via 2 [expr {$x1 - $side * 0.15}] [expr {$band_low($band) + 0.15}] $inner [expr {$band_high($band) - 0.15}]
+        }
     }
+    rect metal3 [expr {-$outer}] $band_low(2) 0.2 $band_high(2)
+    rect metal3 [expr {-$jog}] $band_low(1) 0.2 $band_high(2)
+    rect metal3 [expr {-$jog}] $band_low(1) $pair_edge $band_high(1)
+    rect metal3 [expr {-$pair_edge}] $band_low(1) [expr {-$jog - 0.25}] $band_high(1)
+    rect metal3 0.45 $band_low(2) $outer $band_high(2)
+    rect metal4 [expr {-$pair_edge}] $band_low(1) $jog $band_high(1)
+    rect metal4 -0.2 $band_low(1) $jog $band_high(2)
+    rect metal4 -0.2 $band_low(2) $outer $band_high(2)
+    rect metal4 [expr {-$outer}] $band_low(2) -0.45 $band_high(2)
+    rect metal4 [expr {$jog + 0.25}] $band_low(1) $pair_edge $band_high(1)
+    foreach side {-1 1} {
+        via 3 [expr {$side * ($outer - 0.2)}] [expr {$band_low(2) + 0.2}] [expr {$side * 0.65}] [expr {$band_high(2) - 0.2}]
+        via 3 [expr {$side * ($pair_edge - 0.2)}] [expr {$band_low(1) + 0.2}] [expr {$side * ($jog + 0.45)}] [expr {$band_high(1) - 0.2}]
+    }
+
+    # metal5 over the metal4 of both sources, for the resistance that the
+    # crossing adds
+    rect metal5 [expr {-$pair_edge}] $band_low(1) $jog $band_high(1)
+    rect metal5 -0.2 $band_low(1) $jog $band_high(2)
+    rect metal5 -0.2 $band_low(2) $outer $band_high(2)
+    rect metal5 [expr {-$outer}] $band_low(2) -0.45 $band_high(2)
+    rect metal5 [expr {$jog + 0.25}] $band_low(1) $pair_edge $band_high(1)
+    via 4 [expr {-$pair_edge + 0.2}] [expr {$band_low(1) + 0.2}] [expr {$jog - 0.2}] [expr {$band_high(1) - 0.2}]
+    via 4 0.0 [expr {$band_low(2) + 0.2}] [expr {$outer - 0.2}] [expr {$band_high(2) - 0.2}]
+    via 4 [expr {-$outer + 0.2}] [expr {$band_low(2) + 0.2}] -0.65 [expr {$band_high(2) - 0.2}]
+    via 4 [expr {$jog + 0.45}] [expr {$band_low(1) + 0.2}] [expr {$pair_edge - 0.2}] [expr {$band_high(1) - 0.2}]
 
     # dummies, with gate, drain and source tied down to the tap strip
     foreach side {-1 1} name {l r} {
@@ -343,12 +426,14 @@ proc stage_core {stage} {
         rect metal1 [expr {$x - 0.66}] [expr {$row(tap_high) + 0.3}] [expr {$x + 0.66}] [expr {$pair_y - $finger / 2.0 + 0.3}]
     }
 
-    # drains up to the load straps
-    foreach net {outn outp} x {-0.8 0.8} {
-        set strap $row(out_[string index $net end])
-        rect metal4 [expr {$x - 0.36}] [expr {$band_low($net) + 0.05}] [expr {$x + 0.36}] [expr {$strap + 0.5}]
-        via 3 [expr {$x - 0.31}] [expr {$band_low($net) + 0.1}] [expr {$x + 0.31}] [expr {$band_low($net) + $band($net) - 0.1}]
-        via 3 [expr {$x - 0.31}] [expr {$strap + 0.05}] [expr {$x + 0.31}] [expr {$strap + 0.45}]
+    # drain columns up to the load straps, each from its upper band
+    foreach side {-1 1} {
+        set strap $row(line4)
+        set x1 [expr {$side * 0.45}]
+        set x2 [expr {$side * 1.25}]
+        rect metal4 $x1 [expr {$band_low(4) + 0.05}] $x2 [expr {$strap + 0.5}]
+        via 3 [expr {$x1 + $side * 0.05}] [expr {$band_low(4) + 0.1}] [expr {$x2 - $side * 0.05}] [expr {$band_high(4) - 0.1}]
+        via 3 [expr {$x1 + $side * 0.05}] [expr {$strap + 0.05}] [expr {$x2 - $side * 0.05}] [expr {$strap + 0.45}]
     }
 
     # Tails mirrored about the axis. Drains join a metal3 band over their
@@ -397,7 +482,7 @@ proc stage_core {stage} {
     # source trunks, sp on the left and sn on the right, metal4 under metal5
     foreach side {-1 1} net {sp sn} {
         set x [expr {$side * $trunk}]
-        set top [expr {$band_low($net) + $band($net)}]
+        set top $band_high(2)
         set bottom $geometry($stage,trunk_bottom)
         rect metal4 [expr {$x - $trunk_half}] $bottom [expr {$x + $trunk_half}] $top
         via 4 [expr {$x - $trunk_half + 0.2}] [expr {$bottom + 0.2}] [expr {$x + $trunk_half - 0.2}] [expr {$top - 0.2}]
@@ -416,56 +501,87 @@ proc gate_line {stage kind k} {
 }
 
 # Transmission-gate branches of ctle_hf. Each row holds Ra, the NMOS over
-# the PMOS, and Rb. The gate strips alternate between a and b, so a joins a
-# metal2 band over the upper half of both devices and b one over the lower
-# half; the bands end on metal3 bars either side. The PMOS well is tied to a.
+# the PMOS, and Rb. Each device is drawn as two mirrored halves either side of
+# the axis, and every strip pattern and band is mirrored with a and b
+# exchanged, so both nodes carry the same diffusion and wiring. A strip joins
+# a through a metal2 band over the upper half of the devices and b through one
+# over the lower half. Both bands run from bar to bar, so that the code lines
+# between the bars cross a and b alike. Each PMOS half sits in a well of its
+# own, tied to its own side (a on the left, b on the right).
 proc hf_branches {} {
     global size row geometry trunk_half gate_row short_l
     set trunk $geometry(hf,trunk)
     set bar_inner 7.0
     set bar_outer 8.0
+    set band_end [expr {$bar_inner - 0.3}]
     set head_edge 8.8
     foreach k {0 1 2} {
         set base [expr {$row(array) + $k * $gate_row}]
         set yp [expr {$base + 3.6}]
         set yn [expr {$yp + 6.0}]
         set yc [expr {$yp + 3.0}]
-        set nf [lindex $size(hf,gate_ng) $k]
-        set unit [expr {[lindex $size(hf,gate_w) $k] / $nf}]
+        set nf [expr {[lindex $size(hf,gate_ng) $k] / 2}]
+        set unit [expr {[lindex $size(hf,gate_w) $k] / [lindex $size(hf,gate_ng) $k]}]
         set last [expr {$nf * 0.255}]
         set active [expr {$last + 0.15}]
 
-        device TGn${k}_hf sg13_lv_nmos 0 $yn 0 w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
-        device TGp${k}_hf sg13_lv_pmos 0 $yp 0 w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
-        foreach y [list $yn $yp] {
-            for {set strip 0} {$strip <= $nf} {incr strip} {
-                set x [expr {($strip - $nf / 2.0) * 0.51}]
-                if {$strip % 2 == 0} {
-                    via 1 [expr {$x - 0.1}] [expr {$y + 0.25}] [expr {$x + 0.1}] [expr {$y + 2.3}]
-                } else {
-                    via 1 [expr {$x - 0.1}] [expr {$y - 2.3}] [expr {$x + 0.1}] [expr {$y - 0.25}]
+        # Half centres: the wells of the PMOS halves keep 1.8 um apart.
+        set centre [expr {$active + 1.25}]
+        set reach [expr {$centre + $active}]
+
+        foreach side {-1 1} half {a b} {
+            set x [expr {$side * $centre}]
+            set orient [expr {$side < 0 ? "0" : "h"}]
+            device TGn${k}${half}_hf sg13_lv_nmos $x $yn $orient w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+            device TGp${k}${half}_hf sg13_lv_pmos $x $yp $orient w $unit l $short_l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+
+            # outer strips of a half on its own side's node
+            foreach y [list $yn $yp] {
+                for {set strip 0} {$strip <= $nf} {incr strip} {
+                    set strip_x [expr {$x + ($strip - $nf / 2.0) * 0.51}]
+                    set own [expr {$strip % 2 == 0}]
+                    if {($side < 0) == $own} {
+                        via 1 [expr {$strip_x - 0.1}] [expr {$y + 0.25}] [expr {$strip_x + 0.1}] [expr {$y + 2.3}]
+                    } else {
+                        via 1 [expr {$strip_x - 0.1}] [expr {$y - 2.3}] [expr {$strip_x + 0.1}] [expr {$y - 0.25}]
+                    }
                 }
             }
-            rect metal2 [expr {-$bar_outer}] [expr {$y + 0.2}] [expr {$last + 0.15}] [expr {$y + 2.35}]
-            rect metal2 [expr {-$last - 0.15}] [expr {$y - 2.35}] $bar_outer [expr {$y - 0.2}]
-        }
-        foreach x1 [list [expr {-$bar_outer}] $bar_inner] x2 [list [expr {-$bar_inner}] $bar_outer] \
-            y1 [list [expr {$yp + 0.2}] [expr {$yp - 2.35}]] y2 [list [expr {$yn + 2.35}] [expr {$yn - 0.2}]] {
-            rect metal2 $x1 $y1 $x2 $y2
-            via 2 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+
+            # well and its tie on the outer side, into the band of its node
+            set edge [expr {$side * $reach}]
+            set y_tie [expr {$side < 0 ? $yp + 0.85 : $yp - 0.85}]
+            rect nwell $edge [expr {$yp - 2.81}] [expr {$edge + $side * 1.4}] [expr {$yp + 2.81}]
+            ntap [expr {min($edge + $side * 0.5, $edge + $side * 1.1)}] [expr {$yp - 1.5}] \
+                [expr {max($edge + $side * 0.5, $edge + $side * 1.1)}] [expr {$yp + 1.5}]
+            via 1 [expr {$edge + $side * 0.65}] [expr {$y_tie - 0.55}] [expr {$edge + $side * 0.95}] [expr {$y_tie + 0.55}]
         }
 
-        # well tie to a, on the left of the PMOS
-        rect nwell [expr {-$active - 1.4}] [expr {$yp - 2.81}] [expr {-$active}] [expr {$yp + 2.81}]
-        ntap [expr {-$active - 1.1}] [expr {$yp - 1.5}] [expr {-$active - 0.5}] [expr {$yp + 1.5}]
-        via 1 [expr {-$active - 0.95}] [expr {$yp + 0.3}] [expr {-$active - 0.65}] [expr {$yp + 1.4}]
+        # bands and bars, a on the left and b on the right
+        foreach y [list $yn $yp] {
+            rect metal2 [expr {-$bar_outer}] [expr {$y + 0.2}] $band_end [expr {$y + 2.35}]
+            rect metal2 [expr {-$band_end}] [expr {$y - 2.35}] $bar_outer [expr {$y - 0.2}]
+        }
+        foreach side {-1 1} {
+            set x1 [expr {$side * $bar_inner}]
+            set x2 [expr {$side * $bar_outer}]
+            rect metal2 $x1 [expr {$yp - 2.35}] $x2 [expr {$yn + 2.35}]
+            via 2 [expr {min($x1, $x2) + 0.15}] [expr {$yp - 2.2}] [expr {max($x1, $x2) - 0.15}] [expr {$yn + 2.2}]
+        }
+
+        # gate bars of both halves joined at both ends
+        foreach y [list $yn $yp] {
+            foreach edge {-2.8 2.64} {
+                rect metal1 [expr {-$reach + 0.15}] [expr {$y + $edge}] [expr {$reach - 0.15}] [expr {$y + $edge + 0.16}]
+            }
+        }
 
         # gates: g on the NMOS top bar, h on the PMOS bottom bar, each bar
         # drawn out to its line from the buffers
         foreach kind {g h} y [list [expr {$yn + 2.64}] [expr {$yp - 2.8}]] direction {1 -1} {
             set line [gate_line hf $kind $k]
-            set low [expr {min($line - 0.15, -$last)}]
-            set high [expr {max($line + 0.15, $last)}]
+            set low [expr {min($line - 0.15, -$reach + 0.15)}]
+            set high [expr {max($line + 0.15, $reach - 0.15)}]
             rect metal1 $low $y $high [expr {$y + 0.16}]
             set edge [expr {$direction > 0 ? $y + 0.16 : $y}]
             set cut [gate_stub $line $edge $direction]
@@ -820,18 +936,46 @@ foreach x [list 1.7 [expr {2 * $x_hf - 1.7}]] {
     vias 2 4 [expr {$x - 0.3}] [expr {$row(vdd_low) + 0.1}] [expr {$x + 0.3}] [expr {$row(vdd_low) + 0.5}]
 }
 
+# Lines between a stage and the block edge cross over halfway, so that
+# either line of a pair runs half its length on each row.
+proc edge_crossover {x low} {
+    global ax
+    set saved $ax
+    set ax $x
+    crossover $low 1.5
+    set ax $saved
+}
+
+# vss shields on metal5 and TopMetal1 in the tap column between the stages,
+# because ctle_hf's sn trunk faces the ca end of ctle_mf's shelf there and
+# would couple to it alone, and in the left edge column, where the shield
+# loads the sp trunk as the other loads sn
+set shield_top [expr {$row(vss) + 1.6}]
+foreach x1 [list [expr {$x_mid - 0.8}] 0] x2 [list [expr {$x_mid + 0.8}] 1.2] \
+    top_x1 [list [expr {$x_mid - 1.25}] 0] top_x2 [list [expr {$x_mid + 0.4}] 1.65] via_x [list $x_mid 0.5] {
+    rect metal5 $x1 $row(array) $x2 $shield_top
+    rect metal6 $top_x1 $row(array) $top_x2 $shield_top
+    rect via5 [expr {$via_x - 0.3}] [expr {$row(array) + 0.4}] [expr {$via_x + 0.3}] [expr {$shield_top - 0.4}]
+    vias 3 5 [expr {$via_x - 0.3}] [expr {$row(vss) + 0.3}] [expr {$via_x + 0.3}] [expr {$row(vss) + 1.5}]
+}
+
 # hf inputs from the left edge
-foreach name {inp inn} line [list $row(gate_a) $row(gate_b)] {
-    rect metal3 0 $line $x_hf [expr {$line + 0.5}]
-    pin $name metal3 0 $line 0.5 [expr {$line + 0.5}]
+set x_in [expr {($x_hf - $geometry(hf,reach)) / 2.0}]
+edge_crossover $x_in $row(line1)
+foreach name {inp inn} line [list [line_y left gate_a] [line_y left gate_b]] \
+    edge [list [line_y left gate_b] [line_y left gate_a]] {
+    rect metal3 [expr {$x_in + 1.3}] $line [expr {$x_hf - 1.0}] [expr {$line + 0.5}]
+    rect metal3 0 $edge [expr {$x_in - 1.3}] [expr {$edge + 0.5}]
+    pin $name metal3 0 $edge 0.5 [expr {$edge + 0.5}]
 }
 
 # hf outputs down to the mf gate lines
 set mid_p [expr {$x_mf - 20.0}]
 set mid_n [expr {$x_mf - 18.5}]
-foreach net {midp midn} x [list $mid_p $mid_n] from [list $row(out_p) $row(out_n)] to [list $row(gate_a) $row(gate_b)] {
-    rect metal3 $x_hf $from [expr {$x + 0.3}] [expr {$from + 0.5}]
-    rect metal3 $x $to $x_mf [expr {$to + 0.5}]
+foreach net {midp midn} x [list $mid_p $mid_n] from [list [line_y right out_p] [line_y right out_n]] \
+    to [list [line_y left gate_a] [line_y left gate_b]] {
+    rect metal3 [expr {$x_hf + 1.0}] $from [expr {$x + 0.3}] [expr {$from + 0.5}]
+    rect metal3 [expr {$x - 0.3}] $to [expr {$x_mf - 1.0}] [expr {$to + 0.5}]
     rect metal4 [expr {$x - 0.3}] $to [expr {$x + 0.3}] [expr {$from + 0.5}]
     via 3 [expr {$x - 0.2}] [expr {$from + 0.05}] [expr {$x + 0.2}] [expr {$from + 0.45}]
     via 3 [expr {$x - 0.2}] [expr {$to + 0.05}] [expr {$x + 0.2}] [expr {$to + 0.45}]
@@ -843,9 +987,13 @@ foreach net {midp midn} x [list $mid_p $mid_n] from [list $row(out_p) $row(out_n
 }
 
 # mf outputs to the right edge
-foreach name {outp outn} line [list $row(out_p) $row(out_n)] {
-    rect metal3 $x_mf $line $width [expr {$line + 0.5}]
-    pin $name metal3 [expr {$width - 0.5}] $line $width [expr {$line + 0.5}]
+set x_out [expr {($x_mf + $geometry(mf,reach) + $width) / 2.0}]
+edge_crossover $x_out $row(line3)
+foreach name {outp outn} line [list [line_y right out_p] [line_y right out_n]] \
+    edge [list [line_y right out_n] [line_y right out_p]] {
+    rect metal3 [expr {$x_mf + 1.0}] $line [expr {$x_out - 1.3}] [expr {$line + 0.5}]
+    rect metal3 [expr {$x_out + 1.3}] $edge $width [expr {$edge + 0.5}]
+    pin $name metal3 [expr {$width - 0.5}] $edge $width [expr {$edge + 0.5}]
 }
 
 # bias and supplies, labelled between the stages
