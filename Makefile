@@ -123,7 +123,8 @@ code-corners: generated layout
 # (python3 -m pip install matplotlib). A missed row still gives a curve, so the
 # runs' exit status is ignored and doc/plots.py fails on any missing input. The
 # old run folders are removed first, so that a run that stops early leaves
-# nothing to plot. The jitter maps come from make jitter-map.
+# nothing to plot. The code maps are drawn from the newest make code-corners run
+# in runs/.
 datasheet: generated layout
 	rm -rf build/signoff/channel.sim.eye build/signoff/channel.sim.ctle_ac build/signoff/channel.sim.offset build/signoff/channel.sim.model
 	-$(SIGNOFF) sim signoff/channel.toml eye --corner tt,ss_cold,ss_hot_bcs --at source_vpp=0.2 -j 2

@@ -73,6 +73,19 @@ Low-frequency tail left by the first equalizer
    so that a higher code deepens the shelf and lowers its zero, which is the way a longer cable
    needs both to move.
 
+Budget after the re-plan
+   The model's budget after the re-plan (runs/eq_budget_2026-12-22.csv: sweeps/eq_budget.py on the
+   model bench's folders, landed at a438c10 and replanned at b5bd543, each corner at its eye codes)
+   gives 75.9 and 74.4 ps of PRBS7 jitter at tt and ss_cold and 102.2 and 90.4 ps over a whole PRBS15
+   period, against 91.5, 105.9, 223.1 and 246.8 ps for the landed equalizer. With every pole but the
+   equalizing pairs made ideal, what the two stages leave of the cable is 61.2 and 63.1 ps on PRBS7 and
+   81.3 and 73.0 ps on PRBS15, against 100.8, 102.0, 161.9 and 162.6 ps landed. The largest single
+   contributor left is ctle_mf's output pole, where la1's input loads it: made ideal it takes ss_cold
+   from 74.4 to 33.3 ps on PRBS7 and from 90.4 to 47.7 ps on PRBS15, and tt from 75.9 to 70.0 ps.
+   ctle_hf's output pole is worth 11.7 ps at tt and 12.1 ps at ss_cold, the driver 6.1 and 3.7 ps, la2
+   3.1 and 3.7 ps. An ideal la1 (no pole, no shelf) adds 25 ps at ss_cold, because its pole and shelf
+   are part of the response for which the codes were chosen.
+
 Code steps of parallel branches
    Parallel binary branches change the degeneration conductance in equal steps, so a code step near
    code 7 is a large relative change and near code 0 a small one. For the low shelf, whose resistance
