@@ -706,8 +706,12 @@ Eye and boost with the mirrored wiring
    364.7 to 363.4 mV and from 167.7 to 166.9 mV (`signoff sim signoff/channel.toml eye --corner
    tt,ss_hot_bcs --at source_vpp=0.2` on both drawings). The boost at code 7/7 is 19.03 dB at tt,
    against 19.04 dB before. With resistance extracted as well, the core loses 0.30 dB of boost at tt
-   and 0.27 dB at ss_hot_bcs, and the jitter rises by 5.1 and 2.5 ps (`make rc-extraction`,
-   runs/rc_extraction_2026-12-22.csv, source_vpp 0.2 V). The capacitance-only figures differ from
+   and 0.27 dB at ss_hot_bcs, and the jitter rises by 5.1 and 2.5 ps (`make rc-extraction` at
+   1a49d4d, with the codes of then, 4/5 at tt and 5/4 at ss_hot_bcs, source_vpp 0.2 V; the table of
+   runs/rc_extraction_2026-12-22.csv as committed there). At the codes chosen since (4/3 and 4/4, a
+   clean clone of b5bd543), the jitter rises from 60.8 to 64.2 ps at tt and from 72.2 to 75.2 ps at
+   ss_hot_bcs, and the eye falls from 382.9 to 375.4 mV and from 177.7 to 171.9 mV
+   (runs/rc_extraction_2026-12-22.csv). The capacitance-only figures differ from
    those of the note "Boost lost to the wiring resistance" mainly because the channel changed in
    between (the inject gates and the 20 ps step of the eye transient), which was not run apart.
 
