@@ -124,6 +124,18 @@ Headroom over the input common mode
    equalizer to the driver keeps 0.17 to 0.21 V at ss_cold, where a 0.6 mA tail still carries 98 % of
    its current.
 
+Top of the common-mode range at the fast corner
+   The common-mode rows run at ss_cold, where the first stage was taken to have least headroom, and at
+   ss_hot_bcs. Run at the other corners (runs/cm_corners_2026-12-22.csv, a clean clone of b5bd543), 1.1
+   V holds at tt, ss_hot, ff_cold and ff_hot but fails at ff_hot_wcs: 264.5 ps and 101.8 mV against
+   81.1 ps and 374.4 mV at 0.7 V. There fast transistors put ctle_hf's sources high, at 0.650 V, and
+   hot high-value rppd loads with a 1.08 V supply put its drains low, at 0.713 V, so the input pair
+   works in triode with 63 mV across it (operating point of the eye deck with the schematic core, 1.1
+   V). At 1.05 V it still gives 123.3 ps and 248.2 mV. So the corner of least headroom at the top of
+   the range is fast with high-value passives, not slow and cold. Not fixed yet; the fix needs more
+   room between ctle_hf's load drop and its sources (a smaller load drop at the same gain, or a level
+   shift ahead of the pair), and the range held at every corner is 0.7 to 1.05 V.
+
 Limiting stages and offset loop
 -------------------------------
 

@@ -282,3 +282,107 @@ Each names the run that showed it.
      - None. The specification asks for the map at its corners, and both project corners meet every
        row with a 3 x 3 neighbourhood around their codes.
      - runs/code_neighbourhood_2026-12-22.csv. The eye rows at both project corners.
+
+Review of long runs, cable lengths and real inputs
+--------------------------------------------------
+
+Findings 31 to 37 come from the review of the channel as it stood signed off (commit a438c10), which
+ran the channel on longer patterns, other cable lengths, other input common modes, supply ripple and
+wire resistance, and made a clean-clone CI run. Finding 38 comes from runs made while closing them.
+Figures after a fix name the run that gave them; "CI run" is the clean-clone run of the README's
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - The equalizer left the cable's low-frequency tail. The CTLE was flat from 1 to 20 MHz while the
+       cable loses 0.85 dB at DC, 2.4 dB at 10 MHz and 7.5 dB at 100 MHz, and the PRBS15 piece gave
+       212.9 ps at tt and 246.6 ps at ss_cold (limit 200); the model gave 223.1 ps over a whole PRBS15
+       period at tt (stretch 130).
+     - high
+     - Re-planned on the model first (runs/eq_budget_2026-12-22.csv): ctle_mf is now a low shelf with
+       its zero near 20 to 30 MHz, ctle_hf the high shelf, both still switched source degeneration with
+       static code pins. In the CI run the piece gives 82.4, 85.9, 104.1 and 91.1 ps at tt, ss_cold,
+       ff_cold and ss_hot_bcs, and the model 102.2 ps over a whole PRBS15 period at tt.
+     - Rows function_prbs15, jitter_prbs15 and eye_height_prbs15 at tt, ss_cold, ss_hot_bcs and
+       ff_cold; the stretch row model_prbs15_jitter; ctle_shelf.
+   * - 32
+     - Even the shortest cable left 79 ps: the ladder cut to 1 m gave 79.2 ps at codes 0/0, 3 m 93.8
+       ps, and 8 m 129.5 ps at 6/6 and 289.9 ps at 7/7 (tt, PRBS7).
+     - medium
+     - The budget by contributor is in runs/eq_budget_2026-12-22.csv and the design notes. Codes by
+       length are chosen on the model over all 64 pairs and confirmed on transistors at the pair and
+       its neighbours (make code-table). On transistors at tt the ladder gives 60.4 ps at 1 m (codes
+       0/0), 21.9 ps at 3 m (0/0), 68.8 ps at 6 m (4/3) and 199.7 ps at 8 m (6/4). The least boost, 8.5
+       dB at 640 MHz, over-equalizes 1 m, and 8 m is at the edge of the limit on PRBS7 and beyond it on
+       PRBS15 in the model (258.1 ps).
+     - runs/code_table_2026-12-22.csv; the datasheet's code table by cable length.
+   * - 33
+     - The boost and the headroom followed the input common mode, because the hf code switches sat at
+       the source common mode: at ss_cold, codes 4/3, 0.9, 1.1 and 1.2 V gave 11.4, 13.3 and 17.2 dB
+       and 97.0, 115.3 and 191.3 ps, with 13 mV left on ctle_mf's tails at the top.
+     - high
+     - Each hf branch is an rppd with a transmission gate at its middle, sized so that the gate stays
+       under a sixth of its branch at the worst case, and the input pair is 240 um wide for headroom at
+       0.7 V. Every tail keeps 0.17 to 0.21 V at ss_cold over 0.7 to 1.1 V. In the CI run 0.7 and 1.1 V
+       give 58.1 and 68.8 ps at ss_cold and 69.7 and 76.1 ps at ss_hot_bcs, with no bit error and at
+       least 167.8 mV of eye; at ff_hot_wcs 1.1 V fails (finding 38).
+     - Rows function_cm, jitter_cm and eye_height_cm at 0.7 and 1.1 V, ss_cold and ss_hot_bcs.
+   * - 34
+     - Supply ripple became differential through offset_inject, whose reference was an undecoupled
+       divider at 0.75 vdd: vdd to the output +15.7 dB at 1 MHz and +12.7 dB at 10 MHz, and 10 mV of 10
+       MHz ripple took tt from 87.6 to 132.9 ps.
+     - high
+     - Both inject gates follow vdd (matching capacitors to vdd, vref at vdd less 0.25 V, each gate
+       filtered to vdd), ctle_hf's PMOS switches split into halves with their bodies on either side,
+       and the drawn core's wiring mirrored about each stage's axis. In the CI run the worst gain from
+       vdd to the output is -25.1 dB (ss_cold and ff_cold), the drawn core within 0.01 dB of the
+       schematic's, and with 20 mVpp of 10 MHz ripple tt gives 60.3 ps against 60.8 ps without.
+     - Row supply_gain at every corner, with the planted fault inject_ref_cap_to_vss; rows
+       jitter_ripple and eye_height_ripple at tt and ss_hot_bcs.
+   * - 35
+     - Sign-off extracted capacitance only. With resistance, the boost at 7/7 fell from 23.59 to 22.00
+       dB at tt, tt jitter rose to 109.3 ps and the ss_hot_bcs eye fell to 154.5 mV: 16 to 31 ohm of
+       metal1 a side sat in series with the degeneration, and the tails returned through a 0.76 um
+       strap.
+     - medium
+     - 3 um metal4 trunks under metal5 and via arrays to every degeneration element, and wide tail
+       returns: 1.0 to 2.8 ohm of wiring a side beyond the rppd heads, 0.8 to 1.4 mV of tail rise. At
+       the codes now chosen the R+C run gives 64.2 ps and 375.4 mV at tt (60.8 ps and 382.9 mV with
+       capacitance only) and 75.2 ps and 171.9 mV at ss_hot_bcs (72.2 ps and 177.7 mV), and 18.73 dB of
+       boost at tt (19.03 dB).
+     - runs/rc_extraction_2026-12-22.csv (make rc-extraction); the planted fault eq_core_trunk_short;
+       eq_core's DRC, LVS and ctle_boost.
+   * - 36
+     - CI cost 145 CPU-min and 28 min on 8 cores, about 70 % of it eye_offset's twelve transients.
+     - medium
+     - The eye decks step at most 20 ps and eye_offset measures with one integral, with the same
+       compared bits (runs/eye_step_2026-12-22.csv, runs/eye_offset_step_2026-12-22.csv); the model is
+       compiled once for its three patterns. The clean-clone CI run took 98.6 CPU-min and 21 min 34 s
+       on 8 cores with every row kept and the rows added since; on 2 cores that is about 50 min, above
+       the 30 minutes that the specification aims at.
+     - The README's CI time.
+   * - 37
+     - No corner held the top of the supply when hot (1.32 V at 105 C).
+     - low
+     - A corner ff_hot (ff, 1.32 V, 105 C, bcs passives) of the project's own, with its codes chosen
+       like the others. In the CI run it gives 69.9 ps and 213.0 mV, and every row that runs at all
+       corners holds there.
+     - Every row that runs at all corners.
+   * - 38
+     - The common-mode rows were placed at ss_cold on the assumption that the slow corner has the least
+       headroom. Run at every corner, 1.1 V fails at ff_hot_wcs: 264.5 ps and 101.8 mV, with ctle_hf's
+       input pair in triode (sources at 0.650 V, drains at 0.713 V).
+     - high
+     - None yet. It needs more room between ctle_hf's load drop and its sources. The range held at
+       every corner is 0.7 to 1.05 V (123.3 ps and 248.2 mV at ff_hot_wcs), and signoff/pending lists
+       the miss.
+     - runs/cm_corners_2026-12-22.csv; doc/design_notes.rst (top of the common-mode range at the fast
+       corner).
