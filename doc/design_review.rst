@@ -320,10 +320,11 @@ results.
      - The budget by contributor is in runs/eq_budget_2026-12-22.csv and the design notes. Codes by
        length are chosen on the model over all 64 pairs and confirmed on transistors at the pair and
        its neighbours (make code-table). On transistors at tt the ladder gives 60.4 ps at 1 m (codes
-       0/0), 21.9 ps at 3 m (0/0), 68.8 ps at 6 m (4/3) and 199.7 ps at 8 m (6/4). The least boost, 8.5
-       dB at 640 MHz, over-equalizes 1 m, and 8 m is at the edge of the limit on PRBS7 and beyond it on
-       PRBS15 in the model (258.1 ps).
-     - runs/code_table_2026-12-22.csv; the datasheet's code table by cable length.
+       0/0), 21.9 ps at 3 m (0/0), 68.8 ps at 6 m (4/3) and 199.7 ps at 8 m (6/4), and 215.2 ps at 8 m
+       at ss_cold. The least boost, 8.5 dB at 640 MHz, over-equalizes 1 m, and 8 m is beyond the
+       channel's reach (260.0 ps on the PRBS15 piece at ss_cold).
+     - runs/code_table_2026-12-22.csv and runs/code_table_8m_2026-12-22.csv; the datasheet's code table
+       by cable length.
    * - 33
      - The boost and the headroom followed the input common mode, because the hf code switches sat at
        the source common mode: at ss_cold, codes 4/3, 0.9, 1.1 and 1.2 V gave 11.4, 13.3 and 17.2 dB
