@@ -44,10 +44,6 @@ NODES = {
 CTLE_BAND_HZ = (5e6, 5e9)
 CTLE_PEAK_BAND_HZ = (40e6, 700e6)
 CTLE_PEAK_WEIGHT = 3.0
-# The second pair is kept wherever it cuts the fit error at all: with one
-# pair, ctle_mf's fit misses by 0.2 to 0.5 dB from 100 MHz to 1 GHz, and the
-# model's equalized jitter then missed the transistors' by 14 ps at typical.
-CTLE_PAIR_GAIN = 1.0
 STAGE_BAND_HZ = (10e6, 5e9)
 SHELF_BAND_HZ = 300e6
 SHELF_WEIGHT = 10.0
@@ -289,7 +285,7 @@ def two_pairs(params, freq):
 
 def fit_ctle_two_pairs(freq, response):
     # One zero-pole pair and an output pole, and a second pair where it fits
-    # much better. A stage with a low shelf also peaks a little from 100 to
+    # better. A stage with a low shelf also peaks a little from 100 to
     # 300 MHz, where its source nodes' capacitance bypasses the shelf branch,
     # and a tenth of a dB there moves the equalized crossings by several ps,
     # so that band is weighted threefold.
@@ -301,7 +297,10 @@ def fit_ctle_two_pairs(freq, response):
     params, _ = best_of(lambda p: complex_residual(lambda x: two_pairs(p, x), f, h, weight), starts)
     pair_rms = math.sqrt(np.sum(complex_residual(lambda x: two_pairs(params, x), f, h) ** 2) / (2 * len(f)))
     inside = all(np.isfinite(params)) and all(CTLE_BAND_HZ[0] / 10 < value < CTLE_BAND_HZ[1] * 10 for value in params[1:])
-    if inside and pair_rms < CTLE_PAIR_GAIN * single_rms:
+    # Keep the second pair wherever it cuts the fit error at all: with one pair,
+    # ctle_mf's fit misses by 0.2 to 0.5 dB from 100 MHz to 1 GHz, and the jitter
+    # at its output then missed the transistors' by 14 ps at typical.
+    if inside and pair_rms < single_rms:
         gain, zero, pole1, zero2, pole3, pole2 = params
         if zero2 < zero:
             # name the lower zero's pair the first, as the single-pair fit does
