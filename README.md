@@ -85,10 +85,13 @@ ff_cold. The planted faults were caught: the small shelf capacitor of ctle_mf by
 1.3 um limiting pairs by model_jitter (457.1 ps), and the short across a source trunk of the drawn
 core by LVS.
 
-The same CI run took 21 min 34 s of wall time on an 8-core machine and 98.6 CPU-min (5875.9 s user
-and 39.0 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME); the channel's
-configuration took 1234 s, of which 218 s were the three planted faults, and the core's 13 s. A
-sweep of three ngspice runs shared the machine through the whole run.
+The same CI run took 21 min 34 s of wall time on an 8-core machine and 98.6 CPU-min (5875.9 s user and
+39.0 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME); the channel's configuration
+took 1234 s, of which 218 s were the three planted faults, and the core's 13 s. A sweep of three
+ngspice runs shared the machine through the whole run. A second clean-clone run, of commit c0c0cf3 (the
+model fit simplified, figures the same: model gaps 15.1 and 10.2 ps), with the machine otherwise idle,
+gave SIGNOFF PASS on both configurations in 15 min 12 s and 91.0 CPU-min (5420.1 s user and 36.5 s
+system).
 
 The jitter rows are deterministic jitter over every crossing of the compared record. The random
 jitter is an estimate, the RMS output noise from .noise at the no-signal point divided by the mean
