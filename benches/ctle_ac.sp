@@ -31,7 +31,7 @@ Rsn srcn inn 50
 xterm inp inn 0 term
 XCpi inp 0 cparasitic c=30f
 XCni inn 0 cparasitic c=30f
-xeq inp inn eqp eqn hf0 hf1 hf2 mf0 mf1 mf2 nbias vdd_eq 0 eq_core
+xeq inp inn eqp eqn xeq.midp xeq.midn hf0 hf1 hf2 mf0 mf1 mf2 nbias nbias vdd_eq 0 eq_core
 XCpe eqp 0 cparasitic c=10f
 XCne eqn 0 cparasitic c=10f
 

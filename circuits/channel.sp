@@ -7,7 +7,7 @@ XCpi inp vss cparasitic c=30f $ pad and input route
 XCni inn vss cparasitic c=30f
 
 * equalizer core
-xeq inp inn eqp eqn hf0 hf1 hf2 mf0 mf1 mf2 nbias vdd vss eq_core
+xeq inp inn eqp eqn eq_midp eq_midn hf0 hf1 hf2 mf0 mf1 mf2 nbias nbias vdd vss eq_core
 XCpe eqp vss cparasitic c=10f
 XCne eqn vss cparasitic c=10f
 

@@ -469,7 +469,6 @@ proc stage_core {stage} {
             gate_stub $gate_x [expr {$tail_y + $tail_finger / 2.0 + 0.3}] 1
         }
     }
-    rect metal3 [expr {-$half}] [expr {$row(nbias) - 0.3}] $half [expr {$row(nbias) + 0.3}]
 
     # vss strap, and the sources' metal3 down to it
     set strap_high [expr {$strap_low + 2.0}]
@@ -972,6 +971,7 @@ foreach name {inp inn} line [list [line_y left gate_a] [line_y left gate_b]] \
 # hf outputs down to the mf gate lines
 set mid_p [expr {$x_mf - 20.0}]
 set mid_n [expr {$x_mf - 18.5}]
+set mid_stub [expr {([line_y left gate_a] + [line_y right out_n]) / 2.0 + 0.25}]
 foreach net {midp midn} x [list $mid_p $mid_n] from [list [line_y right out_p] [line_y right out_n]] \
     to [list [line_y left gate_a] [line_y left gate_b]] {
     rect metal3 [expr {$x_hf + 1.0}] $from [expr {$x + 0.3}] [expr {$from + 0.5}]
@@ -980,10 +980,11 @@ foreach net {midp midn} x [list $mid_p $mid_n] from [list [line_y right out_p] [
     via 3 [expr {$x - 0.2}] [expr {$from + 0.05}] [expr {$x + 0.2}] [expr {$from + 0.45}]
     via 3 [expr {$x - 0.2}] [expr {$to + 0.05}] [expr {$x + 0.2}] [expr {$to + 0.45}]
 
-    # Name the net for the benches' probes. The label is no port, and it
-    # keeps the name in a layout that no longer matches the schematic.
-    setbox [expr {$x - 0.3}] $from [expr {$x + 0.3}] [expr {$from + 0.5}]
-    label $net c metal3
+    # Take both risers up to the north edge on metal5 from the same height,
+    # so that the two stubs match in length.
+    via 4 [expr {$x - 0.1}] [expr {$mid_stub - 0.1}] [expr {$x + 0.1}] [expr {$mid_stub + 0.1}]
+    rect metal5 [expr {$x - 0.3}] [expr {$mid_stub - 0.15}] [expr {$x + 0.3}] $height
+    pin $net metal5 [expr {$x - 0.3}] [expr {$height - 0.5}] [expr {$x + 0.3}] $height
 }
 
 # mf outputs to the right edge
@@ -996,8 +997,16 @@ foreach name {outp outn} line [list [line_y right out_p] [line_y right out_n]] \
     pin $name metal3 [expr {$width - 0.5}] $edge $width [expr {$edge + 0.5}]
 }
 
-# bias and supplies, labelled between the stages
-pin nbias metal3 0 [expr {$row(nbias) - 0.3}] 0.5 [expr {$row(nbias) + 0.3}]
+# Split the tail bias line in the tap column between the stages, so that
+# each stage is biased from its outer edge
+set bias_low [expr {$row(nbias) - 0.3}]
+set bias_high [expr {$row(nbias) + 0.3}]
+rect metal3 0 $bias_low [expr {$x_mid - 0.4}] $bias_high
+rect metal3 [expr {$x_mid + 0.4}] $bias_low $width $bias_high
+pin nbias_hf metal3 0 $bias_low 0.5 $bias_high
+pin nbias_mf metal3 [expr {$width - 0.5}] $bias_low $width $bias_high
+
+# supplies, labelled between the stages
 pin vdd metal3 [expr {$x_mid - 1.0}] [expr {$row(vdd) + 0.3}] [expr {$x_mid + 1.0}] [expr {$row(vdd) + 2.2}]
 pin vss metal3 [expr {$x_mid - 1.0}] [expr {$row(vss) + 0.3}] [expr {$x_mid + 1.0}] [expr {$row(vss) + 1.7}]
 

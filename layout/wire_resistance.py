@@ -9,6 +9,7 @@ import numpy as np
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 PAIR_GATES = {"xhf": ("inp", "inn"), "xmf": ("midp", "midn")}
+TAIL_GATES = ("nbias_hf", "nbias_mf")
 TAIL_CURRENT_A = 0.6e-3
 
 
@@ -137,7 +138,7 @@ def report(path, out):
                     for node in terminals(members, name)]
             for key, members in sorted(elements.items()):
                 ends = terminals(members, name)
-                if not ends or key[1] in (gate, "nbias"):
+                if not ends or key[1] == gate or key[1] in TAIL_GATES:
                     continue
                 if key[0] == "cap_cmim":
                     for node in ends:
@@ -158,7 +159,7 @@ def report(path, out):
 
     # Tail return: the rise of each tail's sources over the vss port with
     # every tail drawing its current.
-    tails = [(key, members) for key, members in elements.items() if key[0] == "sg13_lv_nmos" and key[1] == "nbias"]
+    tails = [(key, members) for key, members in elements.items() if key[0] == "sg13_lv_nmos" and key[1] in TAIL_GATES]
     injected = collections.Counter()
     for key, members in tails:
         for _, nodes, _ in members:

@@ -219,7 +219,10 @@ crossed over on the stage's axis, the tails sit in a matched row below their pai
 interdigitated, and each degeneration array with its switches is mirrored about the pair's axis; each
 transmission gate of ctle_hf is drawn as two mirrored halves, each PMOS half in an nwell of its own
 tied to its side. The sources reach every degeneration element over 3 um metal4 trunks under metal5,
-through via arrays, and vss shields run between the stages. A ptap ring surrounds the core.
+through via arrays, and vss shields run between the stages. A ptap ring surrounds the core. Each
+stage's tail bias line has a pin of its own (nbias_hf at the west edge, nbias_mf at the east), and
+midp and midn are pins at the north edge, for bias servos outside the core (every pin's place is in
+the datasheet, layout).
 signoff/eq_core.toml signs the core off alone: DRC, LVS, and ctle_boost on the extracted netlist at
 four corners. The block measures 196.2 x 132.9 um (26,100 um2).
 
