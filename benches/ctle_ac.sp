@@ -5,6 +5,7 @@
 * A configuration that lists one of these cells replaces the copy included here.
 .include circuits/term.sp
 .include circuits/bias.sp
+.include circuits/tail_servo.sp
 .include circuits/la_stage.sp
 
 .param hf_code=7 mf_code=7
@@ -15,8 +16,9 @@ Veq vdd_eq 0 {vdd}
 
 * bias
 Ibias vdd ibias 100u
-xbias ibias nbias vref vdd 0 bias
+xbias ibias nbias pbias vref vdd 0 bias
 XCnb nbias 0 cparasitic c=50f
+XCpb pbias 0 cparasitic c=50f
 
 * code pins
 .include benches/code_pins.sp
@@ -31,26 +33,30 @@ Rsn srcn inn 50
 xterm inp inn 0 term
 XCpi inp 0 cparasitic c=30f
 XCni inn 0 cparasitic c=30f
-xeq inp inn eqp eqn xeq.midp xeq.midn hf0 hf1 hf2 mf0 mf1 mf2 nbias nbias vdd_eq 0 eq_core
+xeq inp inn eqp eqn midp midn hf0 hf1 hf2 mf0 mf1 mf2 gate_hf gate_mf vdd_eq 0 eq_core
+xservo_hf inp inn gate_hf pbias nbias vdd 0 tail_servo pair_w=20u
+xservo_mf midp midn gate_mf pbias nbias vdd 0 tail_servo pair_w=6.67u
 XCpe eqp 0 cparasitic c=10f
 XCne eqn 0 cparasitic c=10f
 
 * limiting stages as load
-xla1 eqp eqn la1p la1n nbias vdd 0 la_stage tail_ng=20
+xla1 eqp eqn la1p la1n gate_la1 vdd 0 la_stage tail_ng=18
+xservo_la1 eqp eqn gate_la1 pbias nbias vdd 0 tail_servo pair_w=10u
 XCp1 la1p 0 cparasitic c=10f
 XCn1 la1n 0 cparasitic c=10f
-xla2 la1p la1n la2p la2n nbias vdd 0 la_stage tail_ng=30
+xla2 la1p la1n la2p la2n gate_la2 vdd 0 la_stage tail_ng=28
+xservo_la2 la1p la1n gate_la2 pbias nbias vdd 0 tail_servo pair_w=10u
 XCp2 la2p 0 cparasitic c=15f
 XCn2 la2n 0 cparasitic c=15f
 
 .control
-save srcp srcn inp inn eqp eqn xeq.midp xeq.midn la1p la1n nbias veq#branch
+save srcp srcn inp inn eqp eqn midp midn la1p la1n nbias veq#branch
 op
 
 * print the operating point
 let eq_supply_ma = -i(veq)*1e3
 let in_cm = (v(inp)+v(inn))/2
-let hf_out_cm = (v(xeq.midp)+v(xeq.midn))/2
+let hf_out_cm = (v(midp)+v(midn))/2
 let mf_out_cm = (v(eqp)+v(eqn))/2
 let la1_out_cm = (v(la1p)+v(la1n))/2
 echo "eq_supply_ma = $&eq_supply_ma"
@@ -64,8 +70,8 @@ ac dec 50 1e6 10e9
 
 * form responses, the whole over the 1 V open-circuit source
 let eq_db = db(v(eqp)-v(eqn))
-let hf_db = db((v(xeq.midp)-v(xeq.midn))/(v(inp)-v(inn)))
-let mf_db = db((v(eqp)-v(eqn))/(v(xeq.midp)-v(xeq.midn)))
+let hf_db = db((v(midp)-v(midn))/(v(inp)-v(inn)))
+let mf_db = db((v(eqp)-v(eqn))/(v(midp)-v(midn)))
 let core_db = db((v(eqp)-v(eqn))/(v(inp)-v(inn)))
 let fmhz = real(frequency)/1e6
 

@@ -28,7 +28,7 @@ Vrep_p rep_p 0 {vdd-0.3}
 Vrep_n rep_n 0 {vdd-0.3}
 Vrep_ctrl rep_ctrl rep_ref 0
 Erep_ref rep_ref 0 xdut.vref 0 1
-xrep rep_p rep_n rep_ctrl rep_ref xdut.nbias vdd 0 offset_inject
+xrep rep_p rep_n rep_ctrl rep_ref xdut.gate_inj vdd 0 offset_inject
 
 .option method=gear reltol=1e-4
 .control

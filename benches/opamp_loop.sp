@@ -4,7 +4,7 @@
 * supply and bias
 Vdd vdd 0 {vdd}
 Ib vdd ibias 100u
-xbias ibias nbias vref vdd 0 bias
+xbias ibias nbias pbias vref vdd 0 bias
 
 * sense nets at the driver's output common mode
 Vcm cm 0 {vdd-0.15}

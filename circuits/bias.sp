@@ -1,15 +1,35 @@
 * Bias reference
-.subckt bias ibias nbias vref vdd vss
+.subckt bias ibias nbias pbias vref vdd vss
 
-* reference, two unit fingers
-XRs ibias nbias vss rppd w=2u l=0.5u $ strap, carries no DC current
-XM1 drain nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ 50 uA a finger, as in every tail
-XCb nbias vss cap_cmim w=40u l=40u $ quiet nbias for every tail
+* ibias onto Rb, two 14 kohm units in parallel
+XRb1 ibias vss vss rppd w=1u l=53.5u $ 0.7 V at tt, at or below 0.77 V at ss_cold
+XRb2 ibias vss vss rppd w=1u l=53.5u
 
-* Drop the reference drain to about 0.24 V, where the tails run, against CLM error.
-* The drop must follow Vgs over corners: rhigh rises when cold, the triode NMOS when slow or hot.
-XRd ibias mid vss rhigh w=2u l=2.4u $ with XMd, drain 0.235-0.249 V over the corners
-XMd mid vdd drain vss sg13_lv_nmos w=8u l=0.5u
+* PMOS reference, servoed to drive the same voltage onto Rc, two units in series
+* The ratio of Rc to Rb sets the current against ibias, whatever the resistor
+* corner: 26 uA, 4 % above a quarter of ibias, because the copies in the tail
+* servos run at 0.25 V less Vsd than this reference.
+XRc1 ref ref_mid vss rppd w=1u l=51.4u
+XRc2 ref_mid vss vss rppd w=1u l=51.4u
+XMpa ref pbias vdd vdd sg13_lv_pmos w=16u l=2u $ long, so the copies' lower Vsd costs under 1 %
+XMpb ref pbias vdd vdd sg13_lv_pmos w=16u l=2u
+
+* servo amplifier
+* Its tail is a resistor, so the reference starts with no other bias present.
+XMa1 amp_d ref amp_s vss sg13_lv_nmos w=0.5u l=1u $ narrow, so pbias can fall to 0.38 V at ss_cold
+XMa2 pbias ibias amp_s vss sg13_lv_nmos w=0.5u l=1u
+XMa3 amp_d amp_d vdd vdd sg13_lv_pmos w=3.2u l=2u $ the copies' density, so pbias sits at amp_d
+XMa4 pbias amp_d vdd vdd sg13_lv_pmos w=3.2u l=2u
+XRa amp_s vss vss rhigh w=0.5u l=22u $ 60 kohm, about 5 uA
+XCp pbias vdd cap_cmim w=20u l=20u $ 0.6 pF, with the copies' gates the loop's dominant pole
+
+* nbias for the servo amplifiers, the op-amp and vref, a half unit finger at 25 uA
+XMpn nref pbias vdd vdd sg13_lv_pmos w=16u l=2u
+XMpn2 nref pbias vdd vdd sg13_lv_pmos w=16u l=2u
+XMn1 nref nbias vss vss sg13_lv_nmos w=1.25u l=0.5u
+XMn2 nref nbias vss vss sg13_lv_nmos w=1.25u l=0.5u
+XRs nref nbias vss rppd w=2u l=0.5u $ strap, carries no DC current
+XCb nbias vss cap_cmim w=20u l=20u $ quiet nbias
 
 * inject reference, vdd less a fixed drop
 * Four unit fingers in series follow the reference over the corners, and their

@@ -33,7 +33,7 @@ RUN_MINUTES = 25
 # differential nodes along the channel, as the eye netlist names them
 NODES = {
     "rx": ("rxp", "rxn"),
-    "hf": ("xdut.eq_midp", "xdut.eq_midn"),
+    "hf": ("xdut.midp", "xdut.midn"),
     "mf": ("xdut.eqp", "xdut.eqn"),
     "la1": ("xdut.la1p", "xdut.la1n"),
     "la2": ("xdut.la2p", "xdut.la2n"),
