@@ -15,7 +15,8 @@ CODE_TABLE_RUNS ?= runs
 all: generated layout
 
 # generated bench inputs
-generated: benches/prbs7.inc benches/prbs15_piece.inc build/benches/channel_probed.sp build/benches/offset_filter_probed.sp
+generated: benches/prbs7.inc benches/prbs15_piece.inc build/benches/channel_probed.sp build/benches/offset_filter_probed.sp \
+  build/benches/tail_servo_probed.sp
 
 benches/prbs7.inc: benches/prbs.py
 	$(PYTHON) benches/prbs.py $@
@@ -29,6 +30,9 @@ build/benches/channel_probed.sp: circuits/channel.sp benches/open_loop.py
 
 build/benches/offset_filter_probed.sp: circuits/offset_filter.sp benches/open_loop.py
 	$(PYTHON) benches/open_loop.py $< offset_filter xamp 2 ctrl $@
+
+build/benches/tail_servo_probed.sp: circuits/tail_servo.sp benches/open_loop.py
+	$(PYTHON) benches/open_loop.py $< tail_servo xmf1 1 drain $@
 
 # equalizer core layout, with the EXTBlock that Magic leaves off the resistors
 layout: build/layout/eq_core.gds

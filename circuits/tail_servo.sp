@@ -42,9 +42,9 @@ XMc1 amp_d amp_d vss vss sg13_lv_nmos w=0.5u l=2u $ near the tails' Vgs, for low
 XMc2 gate amp_d vss vss sg13_lv_nmos w=0.5u l=2u
 
 * compensation
-* The gate holds the dominant pole on a capacitor to vss. A Miller capacitor to
-* the replica drain coupled vdd onto every tail gate at -18 dB near 200 MHz,
-* because that drain follows vdd through the PMOS copies.
+* A Miller capacitor across the replica splits its poles. The replica drain
+* follows vdd through the PMOS copies near 200 MHz, so the gate also sits on a
+* capacitor to vss, which takes that coupling from -18 to about -28 dB.
+XCm gate drain cap_cmim w=26u l=26u $ 1 pF
 XCg gate vss cap_cmim w=36.5u l=36.5u $ 2 pF besides the tails' gates
-XRd drain target vss rhigh w=0.5u l=7.4u $ 20 kohm, sets the replica's gain near 12 and its pole above 100 MHz
 .ends
