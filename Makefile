@@ -15,7 +15,8 @@ CODE_TABLE_RUNS ?= runs
 all: generated layout
 
 # generated bench inputs
-generated: benches/prbs7.inc benches/prbs15_piece.inc build/benches/channel_probed.sp build/benches/offset_filter_probed.sp
+generated: benches/prbs7.inc benches/prbs15_piece.inc build/benches/channel_probed.sp build/benches/offset_filter_probed.sp \
+  build/benches/channel_currents.sp
 
 benches/prbs7.inc: benches/prbs.py
 	$(PYTHON) benches/prbs.py $@
@@ -29,6 +30,10 @@ build/benches/channel_probed.sp: circuits/channel.sp benches/open_loop.py
 
 build/benches/offset_filter_probed.sp: circuits/offset_filter.sp benches/open_loop.py
 	$(PYTHON) benches/open_loop.py $< offset_filter xamp 2 ctrl $@
+
+# each block's ground return through its own 0 V source
+build/benches/channel_currents.sp: circuits/channel.sp benches/ground_probe.py benches/open_loop.py $(wildcard circuits/*.sp)
+	$(PYTHON) benches/ground_probe.py $< channel $@ --library circuits
 
 # equalizer core layout, with the EXTBlock that Magic leaves off the resistors
 layout: build/layout/eq_core.gds

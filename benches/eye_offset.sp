@@ -32,7 +32,7 @@ set target = "$&offset"
 * within 0.25 ps and 0.15 mV in a third of the time. The means over the pattern
 * period come from integ, which interpolates the ends of its window, because avg
 * ends its window on a time point and at this step moves the mean by tens of uV.
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd) i(vdd)
 
 * take the output mean at the no-signal state
 alterparam ctrl_base=$ctrl_dc
@@ -76,5 +76,11 @@ let mean_c = area_c/99.2n
 echo "mean_c = $&mean_c"
 let error = 1000*(mean_c - $target)
 echo "settled_mean_error_mv = $&error"
+
+* power with data running
+meas tran idd_avg avg i(vdd) from=0 to=235.2n
+meas tran vdd_avg avg v(vdd) from=0 to=235.2n
+let power = -idd_avg*vdd_avg*1000
+echo "power_mw = $&power"
 .endc
 .end

@@ -6,7 +6,7 @@ Eye after the cable, PRBS7, with 10 MHz ripple on vdd
 .include benches/eye_setup.sp
 .include benches/eye_cable.sp
 
-* 20 mVpp of ripple on vdd, in place of eye_setup.sp's none
+* 20 mVpp of ripple on vdd, in place of channel_bench.sp's none
 .param ripple_vpp=20m ripple_hz=10meg
 
 .control

@@ -256,7 +256,7 @@ You need these tools of the machine, which no package registry serves:
 | `make code-table` | The same at 1, 3, 6 and 8 m of the RLGC ladder at tt and ss_cold, for the code table by cable length; writes runs/code_table_DATE.csv, outside CI |
 | `make jitter-map` | Runs the eye bench at every hf and mf pair at tt, ss_cold, ss_hot and ff_cold on transistors, outside CI; it was last run on the earlier equalizer (runs/jitter_map_2026-12-22.csv) |
 | `make datasheet` | Redraws the plots of doc/datasheet.rst from runs it makes, outside CI; needs matplotlib |
-| `make test` | Runs the tests of the eye measurement, the patterns, the loop-opening generator, the model, the ladder cable, the code table and the cable comparison, draws the layout, then `signoff run` on every configuration, timed, then prints signoff/pending |
+| `make test` | Runs the tests of the eye measurement, the patterns, the loop-opening and ground-probe generators, the block-current spread, the model, the ladder cable, the code table and the cable comparison, draws the layout, then `signoff run` on every configuration, timed, then prints signoff/pending |
 | `bash .ci/run` | Installs what the checks use and runs `make test` |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | Runs one bench at one corner |
 | `python3 model/run_model.py --params P --pulse F --pattern prbs7 --build DIR --out WAVE` | Compiles the real-number model and plays a pattern through it (model/README.md) |
@@ -276,16 +276,34 @@ benches/ladder_fit.py, and benches/prbs7.inc and benches/prbs15_piece.inc by ben
 pins are driven through 1 kohm, as a logic output would drive them (benches/code_pins.sp). The source
 sits at a common mode of 0.9 V (source_cm), and the eye_ripple deck adds a sine to vdd.
 
+benches/block_current.sp runs the channel idle with each block's vss return through a 0 V source of
+its own, named after the instance (build/benches/channel_currents.sp, written by
+benches/ground_probe.py from circuits/channel.sp and the cells under circuits/). It prints each
+block's current, the supply current and the power at the corner's supply, at 1.08 V and at 1.32 V,
+with the bias reference counted at vdd. benches/block_current.py then takes the largest deviation of
+a tail from its design value, with its sign, over the three supplies. The spread covers eq (ctle_hf
+and ctle_mf), la1, inj, la2, drv (pre-driver and output stage) and filt (the op-amp), whose design
+values stand at the top of the deck. The script fails when the probes leave more than 0.05 mA of the
+supply current unaccounted, as they would if a block were left out of the deck's list.
+
 ## Open items
 
-signoff/pending lists what is not met or not built yet. Every row of the specification and of the
-project is met. The list holds the top of the input common-mode range at ff_hot_wcs, where 1.1 V
-fails both eye limits (0.7 to 1.05 V holds there), 8 m of line, which is beyond the channel's
-reach (215.2 ps at ss_cold), and two margins of the project's own that the channel misses: at least
-200 mV of eye at ss_hot_bcs and at the hot crossings with low-value passives (167.8 to 187.8 mV), and
-at most 130 ps of jitter at the crossing of fast transistors with high-value passives at 1.32 V and
--40 C (145.5 ps at the codes of ff_cold). The offset loop's correction follows the pattern at MHz
-rates on transistors, which the model leaves out; it costs the model up to 15 ps of agreement
+signoff/pending lists what is not met or not built yet. Every row of the specification is met. Three
+rows of the project's own came after the CI run above, and were run alone on the circuits of commit
+0a6d6d1, which are those of that run (`signoff run signoff/channel.toml --only spec --items ROW`).
+Power over the 10 mismatch samples of the eye rows at tt is 18.96 to 19.80 mW (limit 20 mW), from the
+same runs as their jitter and eye height. Two of them fail and are listed. block_current_spread finds
+every tail off its design value by more than 5 % at every corner, because each follows its own Vds and
+the supply: at tt the blocks run from +2.4 % (la1 at 1.08 V) to +19.5 % (filt at 1.32 V), and the worst
+is +30.0 % (filt at 1.32 V, ff_hot_wcs), where the channel draws 23.30 mW at 1.32 V.
+supply_gain_mismatch finds the worst gain from vdd to the output at -26.7 to -13.2 dB over 10 samples
+at tt, three of them above -20 dB. The list also holds the top of the input common-mode range at
+ff_hot_wcs, where 1.1 V fails both eye limits (0.7 to 1.05 V holds there), 8 m of line, which is beyond
+the channel's reach (215.2 ps at ss_cold), and two margins of the project's own that the channel
+misses: at least 200 mV of eye at ss_hot_bcs and at the hot crossings with low-value passives (167.8 to
+187.8 mV), and at most 130 ps of jitter at the crossing of fast transistors with high-value passives at
+1.32 V and -40 C (145.5 ps at the codes of ff_cold). The offset loop's correction follows the pattern
+at MHz rates on transistors, which the model leaves out; it costs the model up to 15 ps of agreement
 (design notes, channel model).
 doc/design_review.rst holds the reviews of the plan and of the landings, and doc/design_notes.rst the
 failures met in the design.
