@@ -19,7 +19,7 @@ Rlp hd lp 1e9
 Clp lp 0 1
 
 * filter network, opened between the op-amp output x and its capacitor side y
-xfilt sensep sensen y nbias vdd 0 x offset_filter_probed
+xfilt sensep sensen y pbias vdd 0 x offset_filter_probed
 
 * Tian probe at the op-amp output, DC closed
 Vi x y dc 0 ac 0

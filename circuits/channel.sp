@@ -34,12 +34,12 @@ XCn3 la3n vss cparasitic c=15f
 * output driver
 xdrv la3p la3n outp outn prep pren gate_pre gate_out vdd vss cml_driver
 xservo_pre la3p la3n gate_pre pbias nbias vdd vss tail_servo pair_w=5u pair_l=0.2u
-xservo_out prep pren gate_out pbias nbias vdd vss tail_servo pair_w=2.67u pair_l=0.2u
+xservo_out prep pren gate_out pbias nbias vdd vss tail_servo pair_w=2.5u pair_l=0.2u
 XCpo outp vss cparasitic c=30f $ pad and output route
 XCno outn vss cparasitic c=30f
 
 * offset loop
-xfilt outp outn ctrl nbias vdd vss offset_filter
+xfilt outp outn ctrl pbias vdd vss offset_filter
 XCct ctrl vss cparasitic c=10f
 
 * bias

@@ -16,15 +16,17 @@ XMp2 prep inn ptail vss sg13_lv_nmos w=60u l=0.2u ng=12
 XMpt ptail pre_gate vss vss sg13_lv_nmos w=120u l=0.5u ng=24 $ 1.2 mA
 
 * back-termination loads
-XRp vdd outp vss rppd w=20u l=3.6u $ 50 ohm, wide for the 6 mA
+XRp vdd outp vss rppd w=20u l=3.6u $ 50 ohm, wide for the 5.6 mA
 XRn vdd outn vss rppd w=20u l=3.6u
 
 * switching pair
-XM1 outn prep tail vss sg13_lv_nmos w=160u l=0.2u ng=16
-XM2 outp pren tail vss sg13_lv_nmos w=160u l=0.2u ng=16
+* Narrower than its current density alone would ask, so that its gate charge
+* leaves the pre-driver fast enough at ss with bcs passives.
+XM1 outn prep tail vss sg13_lv_nmos w=140u l=0.2u ng=14
+XM2 outp pren tail vss sg13_lv_nmos w=140u l=0.2u ng=14
 
-* tail, 120 unit fingers
-XMt tail out_gate vss vss sg13_lv_nmos w=600u l=0.5u ng=120 $ 6 mA
+* tail, 112 unit fingers
+XMt tail out_gate vss vss sg13_lv_nmos w=560u l=0.5u ng=112 $ 5.6 mA
 XCt tail vss cparasitic c=20f $ tail route
 XCpp prep vss cparasitic c=10f $ pre-driver to pair route
 XCpn pren vss cparasitic c=10f

@@ -1,5 +1,5 @@
 * Offset loop filter
-.subckt offset_filter sensep sensen ctrl nbias vdd vss
+.subckt offset_filter sensep sensen ctrl pbias vdd vss
 
 * integrator, inverting side
 XRp sensep inm vss rhigh w=1u l=811u $ 1.2 Mohm at tt, sized with the inject gm for the cut-off
@@ -20,7 +20,7 @@ XCn1 inp vdd cap_cmim w=61.5u l=61.5u
 XCn2 inp vdd cap_cmim w=61.5u l=61.5u
 XCn3 inp vdd cap_cmim w=61.5u l=61.5u
 
-xamp inp inm ctrl nbias vdd vss opamp
+xamp inp inm ctrl pbias vdd vss opamp
 
 * wire loads
 XCwp inm vss cparasitic c=20f $ long route along the resistor
