@@ -1,9 +1,9 @@
 Tail servo loop gain
 * servo_case 0: a la stage's servo with the smallest gate load (offset_inject,
-* 10 fingers); 1: the output stage's servo with the largest (120 fingers).
+* 10 fingers); 1: the output stage's servo with the largest (112 fingers).
 .param servo_case=0
-.param fingers={servo_case == 1 ? 120 : 10}
-.param replica_w={servo_case == 1 ? 2.67u : 10u}
+.param fingers={servo_case == 1 ? 112 : 10}
+.param replica_w={servo_case == 1 ? 2.5u : 10u}
 .param replica_l={servo_case == 1 ? 0.2u : 0.13u}
 
 .include circuits/bias.sp
