@@ -17,8 +17,13 @@ XRg2 reff refg vss rhigh w=1u l=3.3u
 
 * steering pair
 * ctrl pulls on outn, so a rising op-amp output raises outp - outn and the loop is negative.
-XM1 outn ctrlg tail vss sg13_lv_nmos w=60u l=0.5u ng=12 $ 90 % steered by a 0.18 V ctrl step, tail keeps 0.3 V at ss_cold
-XM2 outp refg tail vss sg13_lv_nmos w=60u l=0.5u ng=12
+* Each side is degenerated to halve the pair's gm. A steered pair turns the
+* supply's ripple into a differential current, and with three limiting stages
+* after it the undegenerated pair gave -17.5 dB from vdd to the output at ss_cold.
+XM1 outn ctrlg s1 vss sg13_lv_nmos w=60u l=0.5u ng=12 $ tail keeps 0.22 V at ss_cold
+XM2 outp refg s2 vss sg13_lv_nmos w=60u l=0.5u ng=12
+XRs1 s1 tail vss rppd w=2u l=2.3u $ about 300 ohm
+XRs2 s2 tail vss rppd w=2u l=2.3u
 
 * tail
 XMt tail nbias vss vss sg13_lv_nmos w=50u l=0.5u ng=10 $ 10 unit fingers, 0.5 mA
