@@ -1,9 +1,10 @@
 * Equalizer AC response
 .include circuits/eq_core.sp
 
-* Termination, bias and the limiting stages load the core as in the channel.
+* The input network, bias and the limiting stages load the core as in the channel.
 * A configuration that lists one of these cells replaces the copy included here.
 .include circuits/term.sp
+.include circuits/pad_in.sp
 .include circuits/bias.sp
 .include circuits/la_stage.sp
 
@@ -28,10 +29,12 @@ Rsp srcp inp 50
 Rsn srcn inn 50
 
 * receiver
+xinp_pad inp gatep vdd 0 pad_in
+xinn_pad inn gaten vdd 0 pad_in
 xterm inp inn 0 term
-XCpi inp 0 cparasitic c=30f
-XCni inn 0 cparasitic c=30f
-xeq inp inn eqp eqn hf0 hf1 hf2 mf0 mf1 mf2 nbias vdd_eq 0 eq_core
+XCpi gatep 0 cparasitic c=20f
+XCni gaten 0 cparasitic c=20f
+xeq gatep gaten eqp eqn hf0 hf1 hf2 mf0 mf1 mf2 nbias vdd_eq 0 eq_core
 XCpe eqp 0 cparasitic c=10f
 XCne eqn 0 cparasitic c=10f
 
@@ -44,7 +47,7 @@ XCp2 la2p 0 cparasitic c=15f
 XCn2 la2n 0 cparasitic c=15f
 
 .control
-save srcp srcn inp inn eqp eqn xeq.midp xeq.midn la1p la1n nbias veq#branch
+save srcp srcn inp inn gatep gaten eqp eqn xeq.midp xeq.midn la1p la1n nbias veq#branch
 op
 
 * print the operating point
@@ -64,9 +67,10 @@ ac dec 50 1e6 10e9
 
 * form responses, the whole over the 1 V open-circuit source
 let eq_db = db(v(eqp)-v(eqn))
-let hf_db = db((v(xeq.midp)-v(xeq.midn))/(v(inp)-v(inn)))
+let hf_db = db((v(xeq.midp)-v(xeq.midn))/(v(gatep)-v(gaten)))
 let mf_db = db((v(eqp)-v(eqn))/(v(xeq.midp)-v(xeq.midn)))
-let core_db = db((v(eqp)-v(eqn))/(v(inp)-v(inn)))
+let core_db = db((v(eqp)-v(eqn))/(v(gatep)-v(gaten)))
+let pad_db = db((v(gatep)-v(gaten))/(v(inp)-v(inn)))
 let fmhz = real(frequency)/1e6
 
 * write the core response for the datasheet
@@ -81,6 +85,8 @@ meas ac mf_lo find mf_db at=1e6
 meas ac mf_hi find mf_db at=640e6
 meas ac mf_mid find mf_db at=100e6
 meas ac core_lo find core_db at=1e6
+meas ac pad_lo find pad_db at=1e6
+meas ac pad_hi find pad_db at=640e6
 
 * find the peaks
 meas ac eq_peak max eq_db
@@ -92,6 +98,7 @@ let boost_db = eq_hi - eq_lo
 let hf_boost_db = hf_hi - hf_lo
 let mf_boost_db = mf_hi - mf_lo
 let mf_shelf_db = mf_mid - mf_lo
+let secondary_db = pad_hi - pad_lo
 let dc_gain = 10^(core_lo/20)
 let hf_dc_gain = 10^(hf_lo/20)
 let mf_dc_gain = 10^(mf_lo/20)
@@ -103,6 +110,7 @@ echo "dc_gain = $&dc_gain"
 echo "hf_boost_db = $&hf_boost_db"
 echo "mf_boost_db = $&mf_boost_db"
 echo "mf_shelf_db = $&mf_shelf_db"
+echo "secondary_db = $&secondary_db"
 echo "hf_dc_gain = $&hf_dc_gain"
 echo "mf_dc_gain = $&mf_dc_gain"
 echo "peak_over_dc_db = $&peak_over_dc_db"

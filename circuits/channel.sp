@@ -1,13 +1,16 @@
 * Uplink channel
 .subckt channel inp inn outp outn hf0 hf1 hf2 mf0 mf1 mf2 ibias vdd vss
 
-* input termination
+* input pads and termination
+* The pads load the line through their diodes, so the estimates here are routes alone.
+xinp_pad inp gatep vdd vss pad_in
+xinn_pad inn gaten vdd vss pad_in
 xterm inp inn vss term
-XCpi inp vss cparasitic c=30f $ pad and input route
-XCni inn vss cparasitic c=30f
+XCpi gatep vss cparasitic c=20f $ route from the pad cell to ctle_hf's gates
+XCni gaten vss cparasitic c=20f
 
 * equalizer core
-xeq inp inn eqp eqn hf0 hf1 hf2 mf0 mf1 mf2 nbias vdd vss eq_core
+xeq gatep gaten eqp eqn hf0 hf1 hf2 mf0 mf1 mf2 nbias vdd vss eq_core
 XCpe eqp vss cparasitic c=10f
 XCne eqn vss cparasitic c=10f
 
@@ -22,12 +25,17 @@ XCn2 la2n vss cparasitic c=15f
 
 * output driver
 xdrv la2p la2n outp outn nbias vdd vss cml_driver
-XCpo outp vss cparasitic c=30f $ pad and output route
-XCno outn vss cparasitic c=30f
+xoutp_pad outp vdd vss pad_out
+xoutn_pad outn vdd vss pad_out
+XCpo outp vss cparasitic c=20f $ route from the driver to the pad cell
+XCno outn vss cparasitic c=20f
 
 * offset loop
 xfilt outp outn ctrl nbias vdd vss offset_filter
 XCct ctrl vss cparasitic c=10f
+
+* rail clamp
+xclamp vdd vss rail_clamp
 
 * bias
 xbias ibias nbias vref vdd vss bias

@@ -31,8 +31,9 @@ MODEL_PIECE_POST = ["--pattern", "prbs15-piece", "--compare", "554",
 RUN_MINUTES = 25
 
 # differential nodes along the channel, as the eye netlist names them
+# The CTLE input is ctle_hf's gates, behind the pads' secondary resistors.
 NODES = {
-    "rx": ("rxp", "rxn"),
+    "gate": ("xdut.gatep", "xdut.gaten"),
     "hf": ("xdut.xeq.midp", "xdut.xeq.midn"),
     "mf": ("xdut.eqp", "xdut.eqn"),
     "la1": ("xdut.la1p", "xdut.la1n"),
@@ -204,7 +205,7 @@ def pulse_deck(corner, eye_deck=EYE_DECK, pulse_ui=PULSE_UI, output="model_pulse
         f"tran 5p {stop * 1e9:.4f}n 0 5p",
         "set wr_singlescale",
         "set numdgt=16",
-        f"wrdata {output} v(rxp)-v(rxn)",
+        f"wrdata {output} v(xdut.gatep)-v(xdut.gaten)",
         ".endc",
     ])
 
@@ -369,7 +370,7 @@ def read_stage_responses(path):
 def fit_ctle_stages(freq, wave):
     params = {}
     quality = {}
-    for stage, before in (("hf", "rx"), ("mf", "hf")):
+    for stage, before in (("hf", "gate"), ("mf", "hf")):
         (gain, zero, pole1, pole2, zero2, pole3), rms = fit_ctle_two_pairs(freq, wave[stage] / wave[before])
         params.update({f"{stage}_gain": gain, f"{stage}_zero_hz": zero, f"{stage}_pole1_hz": pole1, f"{stage}_pole2_hz": pole2,
                        f"{stage}_zero2_hz": zero2, f"{stage}_pole3_hz": pole3})

@@ -58,7 +58,7 @@ def stages(corner, codes):
                                    f"stage responses at hf and mf code {code}")
         model_bench.run_ngspice(corner, name, deck)
         freq, wave = model_bench.read_stage_responses(folder / f"{name}.txt")
-        responses[code] = (wave["hf"] / wave["rx"], wave["mf"] / wave["hf"])
+        responses[code] = (wave["hf"] / wave["gate"], wave["mf"] / wave["hf"])
         fitted, fit_quality = model_bench.fit_ctle_stages(freq, wave)
         table.append({"code": code, **fitted, **fit_quality})
         say(f"code {code}: hf gain {fitted['hf_gain']:.3f}, zero {fitted['hf_zero_hz'] / 1e6:.1f} MHz; "

@@ -6,7 +6,7 @@ the output.
 
 | Block | Module | Equation |
 |---|---|---|
-| Source, cable and termination | `cable_sample` in `channel` | x[n] = sum over bits k of b_k p[n - 64 (idle_ui + k)], with b_k = +-1 |
+| Source, cable, termination and input pads | `cable_sample` in `channel` | x[n] = sum over bits k of b_k p[n - 64 (idle_ui + k)], with b_k = +-1 |
 | CTLE stages hf and mf | `ctle_stage` | gain (1 + s/wz) (1 + s/wz2) / ((1 + s/wp1) (1 + s/wp3) (1 + s/wp2)) |
 | Limiting stages la1, la2 and the driver | `limiter` | y = pole(clip tanh(gain x / clip)) |
 | Inject pair's shelf on la1's output | `zero_pole` | (1 + s/wz) / (1 + s/wp) |
