@@ -784,6 +784,125 @@ Driver current above 6 mA
    matched, so it draws 6.4 to 7.3 mA and swings 342 to 353 mVpp. The extra swing is kept, since the
    eye height gains from it and power stays inside its limit.
 
+Pad network
+-----------
+
+Each of the four pads has the kit's primary diodes, diodevdd_2kv to vdd and diodevss_2kv to vss, and one
+nmoscl_2 rail clamp sits between vdd and vss, in the arrangement of the kit's I/O cells. At the two
+inputs a secondary stage protects ctle_hf's 240/0.13 um thin-oxide gates: a 152 ohm rppd from the pad to
+the gate, and at the gate a dantenna to vss and a dpantenna to vdd. The 100 ohm termination stays at the
+pad, so the line still sees 100 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Placed at
+   * - pad_in
+     - diodevdd_2kv, diodevss_2kv, rppd 2 x 0.9 um, dantenna 3.1 x 0.64 um, dpantenna 0.64 x 4.98 um
+     - inp, inn
+   * - pad_out
+     - diodevdd_2kv, diodevss_2kv
+     - outp, outn
+   * - rail_clamp
+     - nmoscl_2
+     - vdd to vss
+
+The kit models the clamp as a grounded-gate NMOS without snapback, so no ngspice transient can judge
+a strike. You judge the network by its structure, by what it costs the boost, the return loss and the
+eye, and by its leakage. The pads load the line through their diodes, so the cparasitic estimates
+left in the channel are routes alone: 20 fF a side from each input pad cell to ctle_hf's gates and
+from the driver to each output pad cell. The kit's bondpad model is empty, so the pad metal's own
+capacitance will appear only once the pads are drawn and extracted.
+
+The figures below come from runs/pad_network_2026-12-23.csv, which names the runs and holds the
+same rows before the network (commit 0a6d6d1). The core is extracted and the other blocks are
+schematics. The stability rows take 1 nH of bond wire in series with each input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ctle_boost at 7/7 (dB), before / after
+     - Worst S11 to 1 GHz (dB), before / after
+     - input_peaking (dB)
+     - input_passivity (ohm)
+   * - tt
+     - 19.03 / 18.95
+     - -22.45 / -22.61
+     - 0.27
+     - 69.6
+   * - ss_cold
+     - 19.26 / 19.07
+     - -20.53 / -22.91
+     - 0.32
+     - 75.0
+   * - ss_hot
+     - 18.83 / 18.58
+     - -21.18 / -23.26
+     - 0.25
+     - 73.7
+   * - ff_cold
+     - 18.69 / 18.77
+     - -21.63 / -20.39
+     - 0.32
+     - 65.3
+   * - ss_hot_bcs
+     - 18.13 / 18.12
+     - -22.06 / -20.81
+     - 0.21
+     - 63.9
+   * - ff_hot_wcs
+     - 18.75 / 18.49
+     - -20.99 / -23.10
+     - 0.22
+     - 73.8
+   * - ff_hot
+     - 18.59 / 18.59
+     - -21.91 / -20.69
+     - 0.23
+     - 64.4
+
+Secondary resistor
+   The kit's own secondary protection uses a 1 um wide rppd, which at 150 ohm would be 0.31 um long,
+   under rppd's 0.5 um minimum. The secondary is therefore 2 um wide and 0.9 um long: 152 ohm at tt,
+   140 ohm with bcs and 163 ohm with wcs passives, from the kit model's sheet and head resistance.
+   ctle_hf's input has a negative real part around 640 MHz, so the secondary does not roll the input
+   off. It lifts the gain from the source to the gates by 0.21 to 0.32 dB over its 10 MHz value near
+   400 MHz, against 0.06 to 0.07 dB with the secondary shorted (tt and ff_cold). It also hides part of
+   ctle_hf's capacitance from the line, which raises input_passivity, read at the top of its band,
+   from 24 to 70 ohm at tt.
+
+Secondary diodes
+   The diodes at the gate are the kit's antenna diodes at the sizes of the kit's own secondary
+   protection in its I/O library. ngspice models both (the kit's diode library, which signoff loads
+   with each corner), and by the kit's junction parameters each adds 2 to 3 fF at zero bias. At 105 C
+   one input pad draws 0.43 nA from the line at 0.9 V (input_pad_leakage).
+
+Rail clamp
+   In the kit's model nmoscl_2 and nmoscl_4 are the same 168/0.36 um channel, and nmoscl_4 only doubles
+   the junction area. In ngspice nmoscl_4 would leak as much and clamp no harder, on 1.9 times the
+   drawn area (69.1 x 23.7 um against 37.2 x 23.7 um in the kit's GDS), so nmoscl_2 is placed. It is
+   almost all of the network's leakage: esd_supply_leakage is 2.0 uA at ss_hot and ss_hot_bcs, 23.1 uA
+   at ff_hot_wcs and 25.4 uA at ff_hot.
+
+Jitter lowered by the secondary
+   With the network, the eye at source_vpp 0.2 V gives 51.0 ps and 379.9 mV at tt (60.8 ps and
+   382.9 mV before) and 64.5 ps and 176.2 mV at ss_hot_bcs (72.2 ps and 177.7 mV). Cuts of the
+   network at tt show that the secondary alone makes the change: the input pads alone give 51.0 ps,
+   the same pads with the secondary shorted 60.8 ps, and the output pads alone 60.8 ps. Its peaking
+   adds equalization near 400 MHz at the codes chosen per corner, which were chosen without it and
+   have not been chosen again. The resistor's noise raises the random-jitter estimate at tt from 6.58
+   to 7.08 ps.
+
+Model input moved to the gates
+   The model bench first took the CTLE input at the pads. The secondary's pole then fell inside the hf
+   fit, whose poles collapsed onto one frequency, and the model gave 97.1 ps against 51.0 ps at tt
+   (gap 46.1 ps). The pulse response and the hf fit now start at ctle_hf's gates, so the pulse carries
+   the pad network. The model gives 66.9 ps against 51.0 ps (gap 15.8 ps, limit 20), the gap on the
+   PRBS15 piece is 10.3 ps, and a whole PRBS15 period gives 93.0 ps.
+
 Bench cable
 -----------
 
