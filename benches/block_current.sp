@@ -37,7 +37,7 @@ xdut rxp rxn outp outn hf0 hf1 hf2 mf0 mf1 mf2 ibias vdd 0 channel_currents
 .control
 * Every instance of the channel with a vss port goes in this list, because the
 * post script fails on supply current that the probes do not account for.
-set blocks = ( term eq la1 inj la2 la3 drv filt bias servo_hf servo_mf servo_la1 servo_inj servo_la2 servo_la3 servo_pre servo_out )
+set blocks = ( term inp_pad inn_pad outp_pad outn_pad clamp eq la1 inj la2 la3 drv filt bias servo_hf servo_mf servo_la1 servo_inj servo_la2 servo_la3 servo_pre servo_out )
 set designed = ( eq la1 inj la2 la3 drv filt )
 
 save vdd vdd#branch

@@ -1,16 +1,19 @@
 * Uplink channel
 .subckt channel inp inn outp outn hf0 hf1 hf2 mf0 mf1 mf2 ibias vdd vss
 
-* input termination
+* input pads and termination
+* The pads load the line through their diodes, so the estimates here are routes alone.
+xinp_pad inp gatep vdd vss pad_in
+xinn_pad inn gaten vdd vss pad_in
 xterm inp inn vss term
-XCpi inp vss cparasitic c=30f $ pad and input route
-XCni inn vss cparasitic c=30f
+XCpi gatep vss cparasitic c=20f $ route from the pad cell to ctle_hf's gates
+XCni gaten vss cparasitic c=20f
 
 * equalizer core
-xeq inp inn eqp eqn midp midn hf0 hf1 hf2 mf0 mf1 mf2 gate_hf gate_mf vdd vss eq_core
+xeq gatep gaten eqp eqn midp midn hf0 hf1 hf2 mf0 mf1 mf2 gate_hf gate_mf vdd vss eq_core
 XCpe eqp vss cparasitic c=10f
 XCne eqn vss cparasitic c=10f
-xservo_hf inp inn gate_hf pbias nbias vdd vss tail_servo pair_w=20u
+xservo_hf gatep gaten gate_hf pbias nbias vdd vss tail_servo pair_w=20u
 xservo_mf midp midn gate_mf pbias nbias vdd vss tail_servo pair_w=6.67u
 
 * limiting stages and offset injection
@@ -35,12 +38,17 @@ XCn3 la3n vss cparasitic c=15f
 xdrv la3p la3n outp outn prep pren gate_pre gate_out vdd vss cml_driver
 xservo_pre la3p la3n gate_pre pbias nbias vdd vss tail_servo pair_w=5u pair_l=0.2u
 xservo_out prep pren gate_out pbias nbias vdd vss tail_servo pair_w=2.5u pair_l=0.2u
-XCpo outp vss cparasitic c=30f $ pad and output route
-XCno outn vss cparasitic c=30f
+xoutp_pad outp vdd vss pad_out
+xoutn_pad outn vdd vss pad_out
+XCpo outp vss cparasitic c=20f $ route from the driver to the pad cell
+XCno outn vss cparasitic c=20f
 
 * offset loop
 xfilt outp outn ctrl pbias vdd vss offset_filter
 XCct ctrl vss cparasitic c=10f
+
+* rail clamp
+xclamp vdd vss rail_clamp
 
 * bias
 xbias ibias nbias pbias vref vdd vss bias
