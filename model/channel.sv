@@ -151,6 +151,7 @@ module channel;
   real mf_gain, mf_zero_hz, mf_pole1_hz, mf_pole2_hz, mf_zero2_hz, mf_pole3_hz;
   real la1_gain, la1_clip_v, la1_pole_hz, inject_zero_hz, inject_pole_hz;
   real la2_gain, la2_clip_v, la2_pole_hz;
+  real la3_gain, la3_clip_v, la3_pole_hz;
   real drv_gain, drv_clip_v, drv_pole_hz;
   real loop_ugf_hz, loop_sense_pole_hz, loop_offset_v;
 
@@ -168,7 +169,7 @@ module channel;
   logic clk = 1'b0;
   logic rst = 1'b1;
   real ctle_in;
-  real hf_out, mf_out, la1_out, la1_shelved, la2_in, la2_out, drv_out, sensed, v_corr;
+  real hf_out, mf_out, la1_out, la1_shelved, la2_in, la2_out, la3_out, drv_out, sensed, v_corr;
 
   // signal path
   ctle_stage hf (.clk, .rst, .gain(hf_gain), .zero_hz(hf_zero_hz), .pole1_hz(hf_pole1_hz), .pole2_hz(hf_pole2_hz),
@@ -183,11 +184,13 @@ module channel;
   assign la2_in = la1_shelved + loop_offset_v + v_corr;
 
   limiter la2 (.clk, .rst, .gain(la2_gain), .clip_v(la2_clip_v), .pole_hz(la2_pole_hz), .dt, .x(la2_in), .y(la2_out));
-  limiter drv (.clk, .rst, .gain(drv_gain), .clip_v(drv_clip_v), .pole_hz(drv_pole_hz), .dt, .x(la2_out), .y(drv_out));
+  limiter la3 (.clk, .rst, .gain(la3_gain), .clip_v(la3_clip_v), .pole_hz(la3_pole_hz), .dt, .x(la2_out), .y(la3_out));
+  limiter drv (.clk, .rst, .gain(drv_gain), .clip_v(drv_clip_v), .pole_hz(drv_pole_hz), .dt, .x(la3_out), .y(drv_out));
 
-  // offset loop around la2 and the driver
+  // offset loop around la2, la3 and the driver
   offset_loop loop (.clk, .rst, .ugf_hz(loop_ugf_hz), .sense_pole_hz(loop_sense_pole_hz),
-                    .forward_gain(la2_gain * drv_gain), .offset_v(loop_offset_v), .dt, .out(drv_out), .sensed, .v_corr);
+                    .forward_gain(la2_gain * la3_gain * drv_gain), .offset_v(loop_offset_v), .dt, .out(drv_out),
+                    .sensed, .v_corr);
 
   // cable output at a sample: each bit's pulse response that covers n
   function automatic real cable_sample(longint sample);
@@ -242,6 +245,9 @@ module channel;
     read_parameter(fd, "la2_gain", la2_gain);
     read_parameter(fd, "la2_clip_v", la2_clip_v);
     read_parameter(fd, "la2_pole_hz", la2_pole_hz);
+    read_parameter(fd, "la3_gain", la3_gain);
+    read_parameter(fd, "la3_clip_v", la3_clip_v);
+    read_parameter(fd, "la3_pole_hz", la3_pole_hz);
     read_parameter(fd, "drv_gain", drv_gain);
     read_parameter(fd, "drv_clip_v", drv_clip_v);
     read_parameter(fd, "drv_pole_hz", drv_pole_hz);
@@ -289,8 +295,8 @@ module channel;
 
   task automatic write_sample();
     if (trace)
-      $fwrite(wave_fd, "%.12e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", n * dt, drv_out,
-              ctle_in, hf_out, mf_out, la1_out, la2_in, la2_out, drv_out, v_corr, sensed);
+      $fwrite(wave_fd, "%.12e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", n * dt, drv_out,
+              ctle_in, hf_out, mf_out, la1_out, la2_in, la2_out, la3_out, drv_out, v_corr, sensed);
     else
       $fwrite(wave_fd, "%.12e %.9e\n", n * dt, drv_out);
   endtask

@@ -12,7 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import prbs  # noqa: E402
+from run_model import PARAMETERS  # noqa: E402
 
 UI = prbs.UI_PS * 1e-12
 EDGE = prbs.EDGE_PS * 1e-12
@@ -37,6 +39,7 @@ NODES = {
     "mf": ("xdut.eqp", "xdut.eqn"),
     "la1": ("xdut.la1p", "xdut.la1n"),
     "la2": ("xdut.la2p", "xdut.la2n"),
+    "la3": ("xdut.la3p", "xdut.la3n"),
     "drv": ("outp", "outn"),
 }
 
@@ -49,6 +52,9 @@ SHELF_BAND_HZ = 300e6
 SHELF_WEIGHT = 10.0
 LOOP_BAND_HZ = (5e3, 2e6)
 REFERENCE_HZ = 20e6
+
+# stages after la1 with one pole each, and the node that drives each
+LIMITERS = (("la2", "la1"), ("la3", "la2"), ("drv", "la3"))
 
 
 class BenchError(Exception):
@@ -385,7 +391,7 @@ def fit_after_ctle(freq, wave, ramp_path):
     (gain, zero, shelf, pole), rms = fit_shelved_stage(freq, wave["la1"] / wave["mf"])
     params.update({"la1_gain": gain, "la1_pole_hz": pole, "inject_zero_hz": zero, "inject_pole_hz": shelf})
     quality["la1_fit_rms"] = rms
-    for stage, before in (("la2", "la1"), ("drv", "la2")):
+    for stage, before in LIMITERS:
         (gain, pole), rms = fit_stage(freq, wave[stage] / wave[before])
         params.update({f"{stage}_gain": gain, f"{stage}_pole_hz": pole})
         quality[f"{stage}_fit_rms"] = rms
@@ -398,7 +404,7 @@ def fit_after_ctle(freq, wave, ramp_path):
     # large-signal curves
     ramp = read_table(ramp_path, 1 + len(names))
     curve = {name: ramp[:, 1 + index] for index, name in enumerate(names)}
-    for stage, before in (("la1", "mf"), ("la2", "la1"), ("drv", "la2")):
+    for stage, before in (("la1", "mf"), *LIMITERS):
         x = curve[before] - np.median(curve[before])
         y = curve[stage] - np.median(curve[stage])
         clip, rms = fit_clip(x, y, params[f"{stage}_gain"])
@@ -429,18 +435,9 @@ def pulse_response(corner, path=None, first_ui=0):
     return np.interp(grid, time, volts) - baseline
 
 
-ORDER = ["ui_s", "samples_per_ui", "idle_ui",
-         "hf_gain", "hf_zero_hz", "hf_pole1_hz", "hf_pole2_hz", "hf_zero2_hz", "hf_pole3_hz",
-         "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz", "mf_zero2_hz", "mf_pole3_hz",
-         "la1_gain", "la1_clip_v", "la1_pole_hz", "inject_zero_hz", "inject_pole_hz",
-         "la2_gain", "la2_clip_v", "la2_pole_hz",
-         "drv_gain", "drv_clip_v", "drv_pole_hz",
-         "loop_ugf_hz", "loop_sense_pole_hz", "loop_offset_v"]
-
-
 def write_params(path, params, corner):
     lines = [f"# channel model parameters at {corner.name}, written by model/characterise.py"]
-    lines += [f"{name} {params[name]:.9g}" for name in ORDER]
+    lines += [f"{name} {params[name]:.9g}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -2,7 +2,7 @@
 """Build the channel's real-number model with Verilator and play a pattern through it.
 
 The wave has the columns time_s vdiff_v. With --trace, these follow:
-ctle_in_v hf_out_v mf_out_v la1_out_v la2_in_v la2_out_v drv_out_v v_corr_v sensed_v.
+ctle_in_v hf_out_v mf_out_v la1_out_v la2_in_v la2_out_v la3_out_v drv_out_v v_corr_v sensed_v.
 """
 import argparse
 import math
@@ -30,12 +30,13 @@ PARAMETERS = (
     "mf_gain", "mf_zero_hz", "mf_pole1_hz", "mf_pole2_hz", "mf_zero2_hz", "mf_pole3_hz",
     "la1_gain", "la1_clip_v", "la1_pole_hz", "inject_zero_hz", "inject_pole_hz",
     "la2_gain", "la2_clip_v", "la2_pole_hz",
+    "la3_gain", "la3_clip_v", "la3_pole_hz",
     "drv_gain", "drv_clip_v", "drv_pole_hz",
     "loop_ugf_hz", "loop_sense_pole_hz", "loop_offset_v",
 )
 TRACE_COLUMNS = (
     "time_s", "vdiff_v", "ctle_in_v", "hf_out_v", "mf_out_v", "la1_out_v",
-    "la2_in_v", "la2_out_v", "drv_out_v", "v_corr_v", "sensed_v",
+    "la2_in_v", "la2_out_v", "la3_out_v", "drv_out_v", "v_corr_v", "sensed_v",
 )
 NON_NEGATIVE = {"loop_ugf_hz"}
 POSITIVE = {name for name in PARAMETERS if name.endswith(("_hz", "_gain", "_clip_v"))} - NON_NEGATIVE | {"ui_s"}

@@ -25,19 +25,21 @@ CASES = {
     "channel": {},
     "driver_ideal": {"drv_pole_hz": IDEAL_HZ},
     "la2_ideal": {"la2_pole_hz": IDEAL_HZ},
+    "la3_ideal": {"la3_pole_hz": IDEAL_HZ},
     "la1_ideal": {"la1_pole_hz": IDEAL_HZ, "inject_pole_hz": "inject_zero_hz"},
     "limiting_ideal": {"la1_pole_hz": IDEAL_HZ, "inject_pole_hz": "inject_zero_hz", "la2_pole_hz": IDEAL_HZ,
-                       "drv_pole_hz": IDEAL_HZ},
+                       "la3_pole_hz": IDEAL_HZ, "drv_pole_hz": IDEAL_HZ},
     "hf_output_pole_ideal": {"hf_pole2_hz": IDEAL_HZ},
     "mf_output_pole_ideal": {"mf_pole2_hz": IDEAL_HZ},
     # With every pole but the equalizing ones gone, what is left is the cable
     # that the two zero-pole pairs do not equalize.
     "cable_residual": {"la1_pole_hz": IDEAL_HZ, "inject_pole_hz": "inject_zero_hz", "la2_pole_hz": IDEAL_HZ,
-                       "drv_pole_hz": IDEAL_HZ, "hf_pole2_hz": IDEAL_HZ, "mf_pole2_hz": IDEAL_HZ},
+                       "la3_pole_hz": IDEAL_HZ, "drv_pole_hz": IDEAL_HZ, "hf_pole2_hz": IDEAL_HZ,
+                       "mf_pole2_hz": IDEAL_HZ},
 }
 
 # traced nodes of the plain channel run, in run_model's column order
-NODES = ("hf_out_v", "mf_out_v", "la1_out_v", "la2_out_v", "drv_out_v")
+NODES = ("hf_out_v", "mf_out_v", "la1_out_v", "la2_out_v", "la3_out_v", "drv_out_v")
 
 PATTERNS = {
     "prbs7": {"compare": eye.COMPARE_BITS},
@@ -62,13 +64,14 @@ def case_params(params, changes):
 
 def measure_columns(path, columns, pattern):
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 1 + len(columns):
-        raise BudgetError(f"{path}: expected {1 + len(columns)} columns, read {data.shape[1]}")
+    written = run_model.TRACE_COLUMNS[:data.shape[1]]
+    if not set(columns) <= set(written):
+        raise BudgetError(f"{path}: expected the columns {', '.join(columns)}, read {data.shape[1]} columns")
     time = data[:, 0]
     bits = prbs.pattern_bits(pattern)
     figures = {}
-    for index, name in enumerate(columns, 1):
-        volts = data[:, index]
+    for name in columns:
+        volts = data[:, written.index(name)]
         try:
             figures[name] = eye.measure(time, volts, None, bits=bits, compare=PATTERNS[pattern]["compare"])
         except eye.EyeError as error:
@@ -79,7 +82,7 @@ def measure_columns(path, columns, pattern):
 def run_case(binary, params, pulse, pattern, trace, build, out):
     bits = run_model.pattern_bits(pattern, None)
     run_model.simulate(binary, params, pulse, bits, out, trace, build)
-    columns = ("vdiff_v",) + (run_model.TRACE_COLUMNS[2:9] if trace else ())
+    columns = ("vdiff_v",) + (NODES if trace else ())
     return measure_columns(out, columns, pattern)
 
 

@@ -130,7 +130,7 @@ def characterisation(tmp_path, pulses=(1, 3), pulse_text=None):
 def test_characterisation_gives_stages_params_and_pulses(tmp_path):
     inputs = code_table.read_characterisation(characterisation(tmp_path), "tt", [1, 3])
     assert inputs["failure"] is None and sorted(inputs["stages"]) == [0, 1, 2]
-    assert inputs["base"]["la1_gain"] == 2.5309738
+    assert inputs["base"]["la1_gain"] == 2.23142184 and inputs["base"]["la3_gain"] == 2.56302109
     assert sorted(inputs["pulses"]) == [1, 3] and not inputs["pulse_failures"]
 
 
@@ -143,6 +143,14 @@ def test_characterisation_records_a_failed_run(tmp_path):
     assert inputs["failure"] == "characterisation failed: code_characterise: error: stages: ngspice failed (timestep too small)"
     inputs = code_table.read_characterisation(characterisation(tmp_path / "other", pulses=(1,)), "tt", [1, 3])
     assert inputs["pulse_failures"] == {3: "pulse failed: no run folder, signoff did not start the run"}
+
+
+def test_characterisation_without_la3_is_an_error(tmp_path):
+    out = characterisation(tmp_path)
+    shutil.copy(os.path.join(CASE, "model_params_without_la3.txt"),
+                os.path.join(out, "spec", "stages", "tt", "model_params.txt"))
+    with pytest.raises(code_table.TableError, match="missing parameters: la3_gain, la3_clip_v, la3_pole_hz"):
+        code_table.read_characterisation(out, "tt", [1, 3])
 
 
 def test_characterisation_with_a_garbled_pulse_is_an_error(tmp_path):

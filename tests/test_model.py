@@ -1,6 +1,7 @@
 """Real-number channel model against responses of known answer."""
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -19,8 +20,8 @@ IDLE_UI = 2
 PULSE_LENGTH = 40 * 64
 FAR_HZ = 1e18
 HUGE_CLIP = 1e3
-COLUMNS = ("time", "vdiff", "ctle_in", "hf_out", "mf_out", "la1_out", "la2_in", "la2_out", "drv_out", "v_corr",
-           "sensed")
+COLUMNS = ("time", "vdiff", "ctle_in", "hf_out", "mf_out", "la1_out", "la2_in", "la2_out", "la3_out", "drv_out",
+           "v_corr", "sensed")
 
 # PRBS7 from its all-ones seed opens with six zeros, a step of -1 over six unit intervals
 STEP_BITS = 6
@@ -36,6 +37,7 @@ def transparent(**changes):
         "mf_zero2_hz": 1e9, "mf_pole3_hz": 1e9,
         "la1_gain": 1, "la1_clip_v": HUGE_CLIP, "la1_pole_hz": FAR_HZ, "inject_zero_hz": 1e9, "inject_pole_hz": 1e9,
         "la2_gain": 1, "la2_clip_v": HUGE_CLIP, "la2_pole_hz": FAR_HZ,
+        "la3_gain": 1, "la3_clip_v": HUGE_CLIP, "la3_pole_hz": FAR_HZ,
         "drv_gain": 1, "drv_clip_v": HUGE_CLIP, "drv_pole_hz": FAR_HZ,
         "loop_ugf_hz": 0, "loop_sense_pole_hz": FAR_HZ, "loop_offset_v": 0,
     }
@@ -132,6 +134,7 @@ def test_known_pulse_gives_its_convolution(build, tmp_path):
 @pytest.mark.parametrize("name, pole_hz", [
     ("la1_pole_hz", 1e9),
     ("la2_pole_hz", 3e9),
+    ("la3_pole_hz", 5e9),
     ("drv_pole_hz", 10e9),
     ("hf_pole2_hz", 2e9),
     ("mf_pole2_hz", 10e9),
@@ -196,7 +199,7 @@ def test_inject_shelf_steps_down_to_its_ratio(build, tmp_path):
     assert response == pytest.approx(expected[window], abs=1e-6)
 
 
-@pytest.mark.parametrize("stage", ["la1", "la2", "drv"])
+@pytest.mark.parametrize("stage", ["la1", "la2", "la3", "drv"])
 def test_limiter_gain_and_clip_read_back(build, tmp_path, stage):
     gain, clip = 4.0, 0.3
     params = transparent(**{f"{stage}_gain": gain, f"{stage}_clip_v": clip})
@@ -211,19 +214,30 @@ def test_limiter_gain_and_clip_read_back(build, tmp_path, stage):
     assert levels[1.0] == pytest.approx(clip, rel=1e-3)
 
 
+def test_limiters_follow_each_other_in_order(build, tmp_path):
+    # small signal through la1 x 2, la2 x 3, la3 x 5 and the driver x 1.5
+    amplitude = 1e-5
+    params = transparent(la1_gain=2.0, la2_gain=3.0, la3_gain=5.0, drv_gain=1.5)
+    wave, _ = play(build, tmp_path, params, one_ui_pulse(amplitude), bits=STEP_BITS)
+    end = STEP_START + STEP_BITS * 64 - 1
+    gains = {column: wave[column][end] / -amplitude for column in ("la1_out", "la2_out", "la3_out", "vdiff")}
+    print("cascade: " + ", ".join(f"{column} {gain:.4f}" for column, gain in gains.items()))
+    assert gains == pytest.approx({"la1_out": 2.0, "la2_out": 6.0, "la3_out": 30.0, "vdiff": 45.0}, rel=1e-4)
+
+
 def test_integrator_ramps_at_its_set_rate(build, tmp_path):
-    # la2 and the driver saturate, so the sensed output is constant and the loop is open for the step
-    ugf_hz, la2_gain, drv_gain, drv_clip = 1e8, 50.0, 2.0, 0.4
-    params = transparent(loop_ugf_hz=ugf_hz, la2_gain=la2_gain, la2_clip_v=0.5, drv_gain=drv_gain,
-                         drv_clip_v=drv_clip)
+    # la2, la3 and the driver saturate, so the sensed output is constant and the loop is open for the step
+    ugf_hz, la2_gain, la3_gain, drv_gain, drv_clip = 1e8, 50.0, 4.0, 2.0, 0.4
+    params = transparent(loop_ugf_hz=ugf_hz, la2_gain=la2_gain, la2_clip_v=0.5, la3_gain=la3_gain, la3_clip_v=0.25,
+                         drv_gain=drv_gain, drv_clip_v=drv_clip)
     wave, _ = play(build, tmp_path, params, one_ui_pulse(0.1), bits=STEP_BITS)
     window = slice(STEP_START + 4, STEP_START + STEP_BITS * 64 - 1)
     sensed = wave["sensed"][window]
     assert np.ptp(sensed) < 1e-6
-    expected = -2 * math.pi * ugf_hz / (la2_gain * drv_gain) * sensed.mean()
+    expected = -2 * math.pi * ugf_hz / (la2_gain * la3_gain * drv_gain) * sensed.mean()
     rate = np.polyfit(wave["time"][window], wave["v_corr"][window], 1)[0]
     print(f"loop: v_corr ramps at {rate:.5g} V/s against {expected:.5g} V/s")
-    assert expected == pytest.approx(2 * math.pi * 1e6 * drv_clip * math.tanh(2.5), rel=1e-6)
+    assert expected == pytest.approx(2 * math.pi * 0.25e6 * drv_clip * math.tanh(1.25), rel=1e-6)
     assert rate == pytest.approx(expected, rel=0.01)
 
 
@@ -240,6 +254,7 @@ def realistic():
     return transparent(idle_ui=1, hf_gain=1.0, hf_zero_hz=150e6, hf_pole1_hz=1.2e9, hf_pole2_hz=4e9,
                        mf_gain=1.0, mf_zero_hz=50e6, mf_pole1_hz=200e6, mf_pole2_hz=5e9,
                        la1_gain=3, la1_clip_v=0.4, la1_pole_hz=3e9, la2_gain=3, la2_clip_v=0.4, la2_pole_hz=3e9,
+                       la3_gain=3, la3_clip_v=0.4, la3_pole_hz=3e9,
                        drv_gain=1.2, drv_clip_v=0.35, drv_pole_hz=2.5e9,
                        loop_ugf_hz=60e3, loop_sense_pole_hz=8e3, loop_offset_v=2e-3)
 
@@ -294,9 +309,14 @@ def without(name):
     return params_text({key: value for key, value in transparent().items() if key != name})
 
 
+def without_stage(stage):
+    return params_text({key: value for key, value in transparent().items() if not key.startswith(f"{stage}_")})
+
+
 @pytest.mark.parametrize("params, pulse, reason", [
     (None, "0\n" * PULSE_LENGTH, "parameter file not found"),
     (without("mf_pole1_hz"), "0\n" * PULSE_LENGTH, "missing parameters: mf_pole1_hz"),
+    (without_stage("la3"), "0\n" * PULSE_LENGTH, "missing parameters: la3_gain, la3_clip_v, la3_pole_hz"),
     (params_text(transparent()).replace("la2_gain 1", "la2_gain 1.2.5"), "0\n" * PULSE_LENGTH,
      "la2_gain is not a number"),
     (params_text(transparent()).replace("drv_clip_v 1000.0", "drv_clip_v nan"), "0\n" * PULSE_LENGTH,
@@ -322,6 +342,15 @@ def test_bad_input_fails(build, tmp_path, params, pulse, reason):
     assert result.returncode != 0
     assert reason in result.stderr
     assert not wave.exists()
+
+
+def test_model_reads_the_runner_parameters_in_order():
+    with open(os.path.join(HERE, "..", "model", "channel.sv")) as handle:
+        names = re.findall(r'read_parameter\(fd, "(\w+)"', handle.read())
+    sys.path.insert(0, os.path.join(HERE, "..", "model"))
+    import run_model
+    assert tuple(names) == run_model.PARAMETERS
+    assert tuple(transparent()) == run_model.PARAMETERS
 
 
 def test_comments_and_blank_lines_are_read(build, tmp_path):

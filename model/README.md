@@ -8,9 +8,9 @@ the output.
 |---|---|---|
 | Source, cable and termination | `cable_sample` in `channel` | x[n] = sum over bits k of b_k p[n - 64 (idle_ui + k)], with b_k = +-1 |
 | CTLE stages hf and mf | `ctle_stage` | gain (1 + s/wz) (1 + s/wz2) / ((1 + s/wp1) (1 + s/wp3) (1 + s/wp2)) |
-| Limiting stages la1, la2 and the driver | `limiter` | y = pole(clip tanh(gain x / clip)) |
+| Limiting stages la1, la2, la3 and the driver | `limiter` | y = pole(clip tanh(gain x / clip)) |
 | Inject pair's shelf on la1's output | `zero_pole` | (1 + s/wz) / (1 + s/wp) |
-| Offset loop | `offset_loop` | dv_corr/dt = -2 pi loop_ugf_hz / (la2_gain drv_gain) sensed |
+| Offset loop | `offset_loop` | dv_corr/dt = -2 pi loop_ugf_hz / (la2_gain la3_gain drv_gain) sensed |
 | One pole | `one_pole` | y[n] = a y[n-1] + b0 x[n] + b1 x[n-1] |
 
 The pulse response p is applied bit by bit, so a sample costs about L/64 multiply-adds for a pulse of
@@ -72,9 +72,10 @@ written without `--trace`.
 | 6 | la1_out_v | la1 output, before the offset and the correction are added |
 | 7 | la2_in_v | la2 input, la1_out_v through the inject shelf, + loop_offset_v + v_corr_v |
 | 8 | la2_out_v | la2 output |
-| 9 | drv_out_v | Driver output, equal to vdiff_v |
-| 10 | v_corr_v | Offset correction |
-| 11 | sensed_v | Output after the sense pole |
+| 9 | la3_out_v | la3 output |
+| 10 | drv_out_v | Driver output, equal to vdiff_v |
+| 11 | v_corr_v | Offset correction |
+| 12 | sensed_v | Output after the sense pole |
 
 To measure the eye of a model run, you pass `--noise none` to benches/eye.py, because the model has
 no noise file. With `--pattern prbs15`, eye.py compares the whole period of 32,767 bits at the end of
@@ -95,9 +96,9 @@ duplicate, or a value that is not a finite number fails the run.
 | hf_gain, mf_gain | | positive |
 | hf_zero_hz, hf_pole1_hz, hf_pole2_hz, mf_zero_hz, mf_pole1_hz, mf_pole2_hz | Hz | positive |
 | hf_zero2_hz, hf_pole3_hz, mf_zero2_hz, mf_pole3_hz | Hz | positive; equal values leave the second pair transparent |
-| la1_gain, la2_gain, drv_gain | | positive |
-| la1_clip_v, la2_clip_v, drv_clip_v | V | positive |
-| la1_pole_hz, la2_pole_hz, drv_pole_hz | Hz | positive |
+| la1_gain, la2_gain, la3_gain, drv_gain | | positive |
+| la1_clip_v, la2_clip_v, la3_clip_v, drv_clip_v | V | positive |
+| la1_pole_hz, la2_pole_hz, la3_pole_hz, drv_pole_hz | Hz | positive |
 | inject_zero_hz, inject_pole_hz | Hz | positive |
 | loop_ugf_hz | Hz | 0 or more, 0 opens the loop |
 | loop_sense_pole_hz | Hz | positive |
@@ -117,7 +118,8 @@ ramp for the clip levels, and the closed loop's low cut-off. Each CTLE stage is 
 40 to 700 MHz weighted threefold. The second pair is kept wherever it lowers the fit error and lands
 within a decade of that band's ends, and the pair with the lower zero is named the first; otherwise
 the second pair is left transparent. la1 is fitted with its shelf, with the band below 300 MHz weighted
-tenfold; la2 and the driver with one pole each. The model bench then runs the model over PRBS7, a whole
+tenfold; la2, la3 and the driver with one pole each. The driver is one stage from la3's output to
+the channel output, pre-driver and output pair together. The model bench then runs the model over PRBS7, a whole
 PRBS15 period and the PRBS15 piece, and the transistor eye decks over PRBS7 and the piece, and prints
 both gaps (jitter_gap_ps, piece_jitter_gap_ps).
 
@@ -126,6 +128,12 @@ both gaps (jitter_gap_ps, piece_jitter_gap_ps).
 tests/test_model.py compiles the model once per session and checks it against responses of known
 answer: the pulse-response sum sample by sample, a step through each kind of pole against its exact
 exponential, the CTLE's direct step and settling, the inject shelf's step, the limiters' small-signal gain and clip level, the
-integrator's ramp rate, the cancelled offset with no signal, the bad input files, and an eye of PRBS7
-and of the PRBS15 period through eye.py. Every stage that a test does not look at is made transparent
-(gain 1, clip 1 kV, poles at 1e18 Hz, zero equal to the first pole, loop opened).
+limiters' order, the integrator's ramp rate, the cancelled offset with no signal, the bad input files
+(a file without la3 among them), and an eye of PRBS7 and of the PRBS15 period through eye.py. Every
+stage that a test does not look at is made transparent (gain 1, clip 1 kV, poles at 1e18 Hz, zero
+equal to the first pole, loop opened). It also checks that channel.sv reads the parameters in the
+runner's order.
+
+tests/test_characterise.py fits the limiting stages, the inject shelf and the loop from synthetic AC
+responses and tanh curves of known gain, pole and clip level, each stage with values of its own, and
+checks that a ramp file short of a stage fails.
