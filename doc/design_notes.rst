@@ -329,6 +329,75 @@ Model record short of the transient
    the eye bench's 235.2 ns stop. The model bench measures the model with the stop at its own record
    end and the same lag window of 40 to 44 bits, so that both eyes compare the same 254 bits.
 
+la3 lumped into the driver
+   Once la3 was in the channel, the model's driver stage took la3 and the driver together. Its one
+   pole missed their AC response by 33 %, and the model gave 61.8 ps of PRBS7 jitter against 57.2 ps
+   on transistors, with 248 mV of eye height against 323 mV (`signoff sim signoff/channel.toml model
+   --corner tt` at 7ea13bc). la3 is now a limiter of its own between la2 and the driver, fitted from
+   la3p and la3n as la2 is, and the offset loop's forward gain is la2_gain la3_gain drv_gain. The
+   same command at cb2257f gives the figures below.
+
+   ===========================  ===========  =====
+   Figure                       Transistors  Model
+   ===========================  ===========  =====
+   PRBS7 jitter (ps)            57.2         50.1
+   PRBS15 piece jitter (ps)     77.7         71.8
+   PRBS7 eye height (mV)        322.7        303.2
+   Whole PRBS15 jitter (ps)                  78.6
+   ===========================  ===========  =====
+
+   The AC fit errors are 5.2 % (ctle_hf), 2.5 % (ctle_mf), 0.8 % (la1), 3.1 % (la2), 2.5 % (la3)
+   and 9.5 % (driver), and the large-signal curves miss by 4.4, 16.8, 6.2 and 3.5 mV rms (la1, la2,
+   la3, driver).
+
+   A copy of the eye deck that saved the inner nodes (tt, codes 4/3) gave the PRBS7 jitter below,
+   against the model's trace from the fits of cb2257f. For la1 both columns are taken after the
+   inject shelf.
+
+   =======  ===========  =====
+   Node     Transistors  Model
+   =======  ===========  =====
+   hf       114.5        108.4
+   mf       72.4         69.8
+   la1      50.1         43.9
+   la2      56.1         47.5
+   la3      57.9         49.3
+   output   57.2         50.1
+   =======  ===========  =====
+
+   Each fitted stage played alone from the transistors' own input wave gives 107.7 ps against 114.5 ps
+   (ctle_hf), 72.0 against 72.4 (ctle_mf), 53.9 against 50.1 (la1 with its shelf), 54.3 against 56.1
+   (la2), 58.2 against 57.9 (la3) and 58.3 against 57.2 (driver). The gap therefore arises in
+   ctle_hf and la1, with opposite signs. ctle_hf keeps one pair, because a second pair cuts its error
+   from 0.43 to 0.03 dB between 0.5 and 1 GHz but raises it above 2 GHz, so the error over the whole
+   band does not fall. With that pair the hf node matches (115.1 ps), but the model's output then
+   gives 70.4 ps, 13.2 ps over the transistors (6.5 ps over on the piece), since la1's error is left
+   alone. The fit rule is kept while both gaps are within their rows. la1 must be brought closer
+   before ctle_hf is.
+
+Driver as one stage
+   The pre-driver's output (prep, pren) is a net of the channel, so the driver could be modelled as
+   two limiters. Fitted from a run of the model bench's own AC and ramp decks with prep and pren
+   probed, the pre-driver has a gain of 2.37, a clip level of 0.488 V and a pole at 1.29 GHz, and
+   the output pair 0.735, 0.172 V and 12.2 GHz. Played from the transistors' own waves of the eye
+   with saved nodes, the two forms give the figures below.
+
+   ===================  ==========  ===========  =================
+   Driver model         Input       Jitter (ps)  Eye height (mV)
+   ===================  ==========  ===========  =================
+   Transistors                      57.2         322.7
+   One stage            la3         58.3         301.1
+   Two stages           la3         60.8         312.5
+   Pre-driver alone     la3         60.7
+   Output pair alone    pre-driver  57.4         321.0
+   ===================  ==========  ===========  =================
+
+   The output pair is followed closely, but one pole misses the pre-driver's crossings by 3.4 ps
+   (60.7 against 57.3 ps at prep and pren), more than the whole driver as one stage misses by. In the whole model two stages give 52.1 ps
+   and 316 mV, nearer the transistors only because the pre-driver's error offsets that of the stages
+   before it. The driver stays one stage from la3's output. Its AC error lies mostly above 2 GHz,
+   where the circuit lags the one pole by up to 28 deg at 5 GHz, and its DC gain is fitted 3 % high.
+
 Layout of the equalizer core
 ----------------------------
 
