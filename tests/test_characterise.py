@@ -25,7 +25,7 @@ def stage_responses():
     # each node's response to the source, with the loop's low cut-off on every node after la1
     s = 1j * FREQ
     loop = 1 / (1 + LOOP_UGF_HZ / (s * (1 + s / LOOP_SENSE_HZ)))
-    wave = {"rx": np.ones_like(s), "hf": np.ones_like(s), "mf": np.ones_like(s)}
+    wave = {"gate": np.ones_like(s), "hf": np.ones_like(s), "mf": np.ones_like(s)}
     wave["la1"] = LA1["gain"] * (1 + s / LA1["zero"]) / ((1 + s / LA1["shelf"]) * (1 + s / LA1["pole"])) * loop
     for stage, before in characterise.LIMITERS:
         gain, _, pole = STAGES[stage]
@@ -36,7 +36,7 @@ def stage_responses():
 def write_ramp(path, columns=None):
     # the large-signal curves: each stage a tanh of the stage before
     x = np.linspace(-0.4, 0.4, 801)
-    curve = {"rx": x, "hf": x, "mf": x}
+    curve = {"gate": x, "hf": x, "mf": x}
     curve["la1"] = LA1["clip"] * np.tanh(LA1["gain"] * x / LA1["clip"])
     for stage, before in characterise.LIMITERS:
         gain, clip, _ = STAGES[stage]
