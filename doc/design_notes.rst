@@ -846,12 +846,105 @@ Driver pair too slow or too short of headroom
 
 Tail kick on nbias
    The driver's 120-finger tail coupled 15.6 mVpp onto the shared nbias. A local 5 kohm and 1.35 pF
-   filter on its gate cuts that to 0.3 to 0.5 mV.
+   filter on its gate cuts that to 0.3 to 0.5 mV. The output stage's tail now has a servo and a gate
+   of its own (Bias re-plan), and the filter is gone, since inside the servo's loop it would have cost
+   its phase margin.
 
 Driver current above 6 mA
    Once switched, the driver's tail sits at 0.35 to 0.65 V, above the 0.25 V at which the reference is
    matched, so it draws 6.4 to 7.3 mA and swings 342 to 353 mVpp. The extra swing is kept, since the
-   eye height gains from it and power stays inside its limit.
+   eye height gains from it and power stays inside its limit. The re-plan holds the stage at 5.6 mA
+   by a servo at every corner (Bias re-plan).
+
+Bias re-plan
+------------
+
+Tails that followed their own Vds
+   Every tail mirrored one diode whose drain was held near 0.25 V while the tails sat at 0.36 to
+   0.51 V at tt, and the channel drew 15.65 mA at tt, 7.9 % above its fingers' sum, with the op-amp
+   16 % and the inject pair 14 % high (block_current on the landed channel). Longer tails do not cure
+   it in this kit: a 4 um NMOS still gains 2 % per 0.1 V of Vds in weak inversion (single-device dc
+   sweeps). Each tail is now held by a servo of its own (circuits/tail_servo.sp) against a 50 uA
+   replica of its stage, whose input device sits at the stage's input common mode, so its tail
+   runs at the real tails' Vds.
+
+Narrow replica fingers
+   Replica tails of two 1.25 um fingers set the channel to 16.8 mA at tt. At the same Vgs a 1.25 um
+   finger carries 18 % less than a 5 um one and a 2.5 um finger 12 % less (single-device op, tt). The
+   replica tail is one whole 5 um finger at 50 uA, as every tail finger is, which costs 25 uA more a
+   servo.
+
+Gate out of the amplifier's reach
+   The servo compares voltages near vdd - 0.25 V and must drive a gate near 0.36 to 0.53 V. A plain
+   NMOS pair with a mirror load cannot pull its output below its own sources, so the gates stuck at
+   0.46 V and the replicas ran unregulated. NMOS followers now bring both inputs down to a PMOS pair
+   with an NMOS mirror load, whose output spans the gate's range at every corner.
+
+Servo latched through the stage
+   A servo that held its replica drain at its own stage's output common mode closed a second loop:
+   more tail current lowers that common mode and asks for still more. At ff_hot_wcs the channel
+   latched at 39.8 mA. Each servo now holds its drain at a target of its own, 0.79 vdd from a rhigh
+   divider, near every stage's output common mode.
+
+Newton failure with a shared target
+   With every replica drain returned to vref through 20 kohm, the operating point failed at ss_cold
+   and ngspice fell back to a transient one, which stopped with the offset loop unsettled (op-amp
+   output 1.01 V against 0.78 V settled, 172 mV of output offset). An eye started there would carry
+   that offset. Giving each servo its own target removed the coupling between the seven loops, and
+   the operating point converges at every corner and at 1.08 and 1.32 V.
+
+Supply coupled through the Miller capacitor
+   A Miller capacitor from the gate to the replica drain compensates the servo well, but the drain
+   follows vdd through the PMOS copies near 200 MHz, and the gates picked up vdd at -18 dB there. Over
+   ten mismatch samples the supply gain reached -5.4 dB (supply_ac at tt). A resistor from the drain
+   to the target instead made the target follow the drain, so the loop lost most of its gain. The
+   servo now has both the Miller capacitor (1 pF) and 2 pF from the gate to vss: phase margin 79 to
+   84 deg and a crossover near 2 MHz with the smallest and largest gate loads at every corner
+   (servo_loop).
+
+PMOS copies at less Vsd than their reference
+   The copies that feed the replicas sit at 0.23 to 0.28 V of Vsd, their reference at 0.31 to 0.69 V,
+   and every tail ran 3 to 5 % low. The reference is set 4 % above a quarter of ibias (26 uA, by its
+   resistor ratio), which centres the tails: -4.9 to +4.4 % over every corner at 1.08 and 1.32 V
+   (block_current).
+
+The inject pair's own tail
+   Sharing la1's gate, the inject tail ran 8 % high at ss_cold, because its Vds follows vref rather
+   than la1's input. It has a servo of its own against a replica of its pair, on the same 50 uA law
+   and finger as la1.
+
+The op-amp's sinks
+   The op-amp's 0.5 um unit fingers sit at 0.5 to 0.9 V of Vds and ran 25 to 40 % high against their
+   diode. At 2 um and 2.6 uA/um they ran up to 60 % high, because weak inversion makes the drain
+   pull harder. The op-amp now has its own reference, two PMOS copies into a 2 um diode, and its sinks
+   are 1 um fingers at 12.5 uA/um, as the diode's are: within 4.4 % at every corner and supply
+   (block_current), phase margin 71.6 to 88.2 deg (opamp_loop).
+
+Gain for the eye at the low-value resistor corners
+   With every tail at its design value the output stage is not fully switched at ss_hot_bcs, where
+   every stage is linear. A third limiting stage (la3, 1.0 mA) ahead of the pre-driver raises the
+   gain from the equalizer output to the channel output at 320 MHz to 21.3 dB there (gain_ac, 18.44 dB
+   landed), and the output stage runs at 5.6 mA instead of 8.06 mA. Its pair is 140 um, narrower than
+   its density alone asks, so that the pre-driver charges its gates faster.
+
+Supply ripple through the inject pair
+   With three limiting stages after it, the inject pair turned supply ripple differential at -17.5 dB
+   near 0.9 MHz at ss_cold (supply_ac, nominal). The pair's ripple came from its gates steering
+   against each other. Each side is now degenerated by about 300 ohm, which halves its gm: -23.3 dB
+   worst over the corners, and the offset loop's cut-off falls to 30 to 85 kHz.
+
+Supply ripple with mismatch
+   Over ten mismatch samples at tt the worst gain from vdd to the output stays above -20 dB in five
+   of ten samples (-29.6 to -12.5 dB, supply_ac), much as on the landed channel (-26.7 to -13.2 dB).
+   Mismatch unbalances the per-side tails of the CTLE stages and the limiting pairs, which then turn
+   the common-mode ripple that every resistor-loaded stage passes on into a differential one, and 31
+   dB of gain after the equalizer carries it to the output. Five attempts are recorded in
+   runs/supply_gain_mismatch_2026-12-23.csv, and signoff/pending lists the row.
+
+Block bench from one deck at three supplies
+   The block-current bench first stepped its supply inside one run. After the step to 1.32 V at
+   ss_cold Newton failed from the 1.08 V solution, and the transient fallback left the equalizer at
+   5.4 mA. Each supply is now its own run, from a fresh operating point.
 
 Pad network
 -----------

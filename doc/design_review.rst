@@ -387,3 +387,103 @@ results.
        the miss.
      - runs/cm_corners_2026-12-22.csv; doc/design_notes.rst (top of the common-mode range at the fast
        corner).
+
+Review of the bias and the input network
+----------------------------------------
+
+Findings 39 to 48 come from the review of the channel as it stood after long runs and real inputs
+were closed (commit 0a6d6d1), by a clean-clone CI run and by operating-point, return-loss and supply
+runs of the schematic channel at each corner, and from the review of the re-plan of its bias, gain and
+input network that followed, by hand calculation and short runs of a copy with its currents scaled to
+the first budget. Figures after a fix name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39
+     - Power sat at 19.44 mW at tt against 20 mW, and every tail followed its own Vds: the reference
+       drain was held near 0.25 V while the tails sat at 0.36 to 0.51 V, so the channel drew 7.9 %
+       more than its fingers (15.65 mA against 14.51 mA), and 5 mV on the bias ground or one sigma of
+       the single reference device moved every current by about 1.5 %.
+     - high
+     - Every tail is held by a servo of its own against a 50 uA replica of its stage at the stage's
+       own Vds, fed from a PMOS reference that the bias block servoes to ibias through a resistor
+       ratio; each servo returns to its block's ground. Idle power at tt is 16.82 mW (block_current);
+       every tail stays within -4.9 to +4.4 % of its design value at every corner at 1.08 and 1.32 V.
+     - Rows block_current_spread at every corner and both supply limits, servo_pm and servo_startup
+       at every corner, power and power_mismatch at tt; the power at 1.32 V printed at every corner.
+   * - 40
+     - The output stage's 8.06 mA was taken for ss_hot_bcs alone, where every stage upstream is
+       linear, and held 53 % of the power.
+     - medium
+     - A third limiting stage (1.0 mA) ahead of the pre-driver, the pre-driver at 1.2 mA and the
+       output stage at 5.6 mA, fully switched at every corner.
+     - Rows post_eq_gain at ss_hot_bcs, eye_height at every corner, power at tt.
+   * - 41
+     - Supply rejection failed with mismatch: over 10 samples at tt the worst gain from vdd to the
+       output spread from -23.6 to -14.2 dB against the project's -20 dB, and no row judged it.
+     - high
+     - Servoed tails, la1 and the inject pair on one law at one density, the inject pair degenerated
+       to halve its gm. Not met: five attempts are recorded (runs/supply_gain_mismatch_2026-12-23.csv),
+       the last -29.6 to -12.5 dB, and signoff/pending lists the row.
+     - Row supply_gain_mismatch (10 samples at tt), listed as unmet; supply_gain at every corner.
+   * - 42
+     - The pads had diodes only in the plan and none in the schematic: a positive strike on an input
+       went through diodevdd into vdd with no clamp between vdd and vss, and ctle_hf's 240/0.13 um
+       thin-oxide gates sat on the pads.
+     - high
+     - diodevdd_2kv and diodevss_2kv at all four pads, an nmoscl_2 rail clamp, and at each input a
+       152 ohm rppd secondary with a dantenna and a dpantenna at ctle_hf's gates, the termination kept
+       at the pads. The clamp's model has no snapback, so no transient judges a strike.
+     - Rows input_return_loss and ctle_boost at every corner, with the secondary in place;
+       esd_supply_leakage and input_pad_leakage printed at the four 105 C corners. The drawn pads' LVS
+       comes with the pads' layout.
+   * - 43
+     - Drawing hazards in the schematics: the output pair's drain strips at the limit of Metal1 and
+       Metal2, capacitors of term (36 um), offset_inject and offset_filter (61.5 um) above the
+       generator's 30 um, no nSD on rhigh in the GDS fix-up, and supplies that need TopMetal.
+     - medium
+     - None yet: these blocks are not drawn. The output stage now carries 5.6 mA. The capacitors must
+       be split into units in schematic and layout when each block is drawn.
+     - DRC, LVS and each block's rows once it is drawn.
+   * - 44
+     - The first budget's currents (12.5 mA) give 16.42 dB from the equalizer output to the channel
+       output at 320 MHz at ss_hot_bcs, about 141 mV of eye, against 18.44 dB and 177.7 mV as landed.
+     - high
+     - A gain budget of 20 dB at ss_hot_bcs, reached with la3 before any current was cut.
+     - Row post_eq_gain at ss_hot_bcs (gain_ac).
+   * - 45
+     - No reference on chip holds I R over the rppd corners: ibias times rppd cancels R, ibias times
+       rhigh gives 0.83 with bcs, and a fraction of vdd spreads the currents from 0.82 to 1.22 times.
+     - high
+     - The I R law is dropped. Every tail holds a fixed current against ibias, and the eye at the
+       low-value resistor corners comes from gain.
+     - Rows block_current_spread and post_eq_gain.
+   * - 46
+     - A la1 tail that follows vdd against a held inject tail turns a 27 mV offset sample into -8.8 dB
+       from vdd to the output.
+     - high
+     - No tail follows vdd. la1 and the inject pair each have a servo on the same 50 uA law with the
+       same unit finger.
+     - Rows supply_gain and supply_gain_mismatch.
+   * - 47
+     - 0.3 mA cannot hold the replicas, servos and references: three servos need at least 0.23 mA more
+       and seven references at 25 uA add 0.18 mA.
+     - medium
+     - Budgeted by name: eight servos at 61.8 uA each (0.49 mA), the bias block 0.17 mA with ibias,
+       the op-amp 0.13 mA with its own reference (block_current at tt).
+     - Row block_current_spread; the datasheet's current table.
+   * - 48
+     - The secondary makes no pole: ctle_hf's input is 361 fF a side with a negative real part at 640
+       MHz (-162 ohm in series form at tt, -204 ohm at ff_cold), so 150 ohm peaks slightly.
+     - low
+     - The boost is judged with the secondary in place, and the input with 1 nH of bond wire a side at
+       every corner: 0.20 to 0.31 dB of peaking, and at least 63.8 ohm of real part from 10 MHz to 20
+       GHz, so the input is passive.
+     - Rows ctle_boost, input_peaking and input_passivity at every corner.
