@@ -3,28 +3,31 @@ acablereceiver datasheet
 
 acablereceiver is one uplink channel of a gigabit cable receiver on IHP SG13G2. It takes 1.28 Gb/s NRZ
 data after 6 m of AWG34 twinax, whose loss is 25 dB at 1 GHz, restores it, and drives the CML receiver
-of a serializer. The channel is made of 1.2 V sg13_lv MOS, the kit's rppd and rhigh resistors and its
-cap_cmim capacitors. It draws 19.4 mW from 1.2 V at tt (the CI run of the results below, extracted
-core).
+of a serializer. The channel is made of 1.2 V sg13_lv MOS, the kit's rppd and rhigh resistors, its
+cap_cmim capacitors and its ESD devices. It draws POWER_TT mW from 1.2 V at tt with data (the CI run of
+the results below, extracted core).
 
 .. code-block:: text
 
-    cable    +------+   +---------+   +---------+   +-----+   +-----+   +------------+   100 ohm
-    -------->| term |-->| ctle_hf |-->| ctle_mf |-->| la1 |-->| la2 |-->| cml_driver |---+--> 200 fF/side
-             +------+   +---------+   +---------+   +-----+   +-----+   +------------+   |
-                         hf<2:0>       mf<2:0>        ^ offset_inject                      |
-                        (eq_core, drawn)              |                                    |
-                                                      +---- offset_filter (RC + op-amp) <--+
-    ibias --> bias --> nbias to every tail
+             +--------+   +---------+   +---------+   +-----+   +-----+   +-----+   +------------+   +--------+
+    cable -->| pad_in |-->| ctle_hf |-->| ctle_mf |-->| la1 |-->| la2 |-->| la3 |-->| cml_driver |-->| pad_out |--> 100 ohm
+             | + term |   +---------+   +---------+   +-----+   +-----+   +-----+   +------------+   +--------+    200 fF/side
+             +--------+    hf<2:0>       mf<2:0>        ^ offset_inject                    |
+                          (eq_core, drawn)              |                                  |
+                                                        +---- offset_filter (RC + op-amp) <+
+    ibias --> bias --> one tail_servo for each stage's tail; rail_clamp between vdd and vss
 
-The input is terminated on chip in 100 ohm differential. Two CTLE stages with switched source
-degeneration (ctle_hf and ctle_mf, drawn together as eq_core) undo the whole cable response: ctle_hf
-is a high shelf from a zero near 70 to 200 MHz, and ctle_mf a low shelf from a zero near 20 to
-30 MHz, which takes out the skin-effect tail that long runs of one bit expose. Two resistively
-loaded limiting stages (la1 and la2) restore the swing, and a CML driver with a pre-driver drives the
-output through 50 ohm a side. An active RC integrator senses the output and steers a current pair on
-la1's output, which cancels the DC offset of the chain with a low cut-off below 200 kHz. Both inputs
-of that pair follow vdd, so supply ripple stays common mode.
+The input is terminated on chip in 100 ohm differential at the pads, each of which has the kit's
+primary diodes, and a 152 ohm secondary resistor with small diodes keeps the pads off ctle_hf's
+thin-oxide gates. Two CTLE stages with switched source degeneration (ctle_hf and ctle_mf, drawn
+together as eq_core) undo the whole cable response: ctle_hf is a high shelf from a zero near 70 to 200
+MHz, and ctle_mf a low shelf from a zero near 20 to 30 MHz, which takes out the skin-effect tail that
+long runs of one bit expose. Three resistively loaded limiting stages (la1, la2 and la3) restore the
+swing, and a CML driver with a pre-driver drives the output through 50 ohm a side, fully switched at
+every corner. An active RC integrator senses the output and steers a degenerated current pair on
+la1's output, which cancels the DC offset of the chain with a low cut-off below 100 kHz. Both inputs
+of that pair follow vdd, so supply ripple stays common mode. Every tail is held at its design current
+by a servo of its own (Bias and power).
 
 Ports and pins
 --------------
@@ -40,11 +43,12 @@ The channel is the subcircuit ``channel`` in circuits/channel.sp.
      - Description
    * - inp, inn
      - input
-     - Cable input, DC-coupled, 100 ohm differential termination with a decoupled centre tap, common
-       mode 0.7 to 1.05 V (to 1.1 V at every corner but ff_hot_wcs)
+     - Cable input, DC-coupled, 100 ohm differential termination with a decoupled centre tap at the
+       pads, kit ESD diodes, common mode 0.7 to 1.1 V at every corner
    * - outp, outn
      - output
-     - CML output, 50 ohm back-termination a side, about 440 mVpp differential into 100 ohm
+     - CML output, 50 ohm back-termination a side and kit ESD diodes, about 300 mVpp differential into
+       100 ohm
    * - hf0, hf1, hf2
      - static input
      - High-shelf code of ctle_hf, hf2 the MSB, 0 weakest and 7 strongest
@@ -91,12 +95,89 @@ Operating conditions
 Every figure below was taken under these conditions. Both readings of a 200 mVpp source are judged: 0.2
 V open-circuit, which gives 100 mVpp into the matched cable, and 0.4 V, which also shows that the CTLE
 is not overloaded. A CML transmitter with 50 ohm pull-ups sits between about 0.7 and 1.1 V of common
-mode, depending on its tail current. The eye holds its rows from 0.7 to 1.1 V at six of its seven
-corners, and from 0.7 to 1.05 V at ff_hot_wcs, where 1.1 V puts ctle_hf's input pair in triode (264.5
-ps and 101.8 mV; runs/cm_corners_2026-12-22.csv).
+mode, depending on its tail current. The eye holds its rows at 0.7 and 1.1 V at every corner (rows
+function_cm, jitter_cm and eye_height_cm).
+
+Bias and power
+--------------
+
+Every tail current is a multiple of a 50 uA unit set by ibias. The bias block drives 100 uA of ibias
+into a resistor and servoes a PMOS reference until it drives the same voltage onto a resistor four
+times larger (slightly less, 26 uA), so the unit follows ibias whatever the resistor corner. Each
+stage has a tail servo of its own (circuits/tail_servo.sp): a 50 uA slice of the stage, fed from a
+copy of that PMOS reference, whose input device sits at the stage's input common mode so that its
+tail finger runs at the real tails' Vds. The servo moves the stage's tail gate until the slice
+carries exactly the unit current, so every tail holds its design value over its own Vds, the corners
+and the supply. la1 and the inject pair each have a servo on the same law and the same unit finger,
+so supply ripple moves neither against the other. The op-amp has a reference of its own, two PMOS
+copies into a 2 um diode, and runs its sinks at the diode's density. No tail follows vdd, and no
+block needs a start-up circuit beyond the reference's own: each servo starts from a supply ramp and
+holds its replica within 2.1 mV of its target at every corner (row servo_startup).
+
+The currents at tt, idle, from ``signoff sim signoff/channel.toml block_current --corner tt --at
+vdd=1.2`` on the circuits of commit fb66451:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Block
+     - Design (mA)
+     - At tt (mA)
+     - Made of
+   * - ctle_hf and ctle_mf (eq_core)
+     - 2.4
+     - 2.423
+     - 48 unit fingers
+   * - la1
+     - 0.9
+     - 0.910
+     - 18 fingers
+   * - offset_inject
+     - 0.5
+     - 0.484
+     - 10 fingers, pair degenerated by 300 ohm a side
+   * - la2
+     - 1.4
+     - 1.415
+     - 28 fingers
+   * - la3
+     - 1.0
+     - 1.013
+     - 20 fingers
+   * - cml_driver
+     - 6.8
+     - 6.972
+     - pre-driver 24 fingers, output stage 112
+   * - opamp (offset_filter)
+     - 0.13
+     - 0.132
+     - its reference 26 uA, tail 26, followers 13 each, output sink 52
+   * - Tail servos, eight
+     - 0.49
+     - 0.495
+     - each a 50 uA replica, 7.5 uA of level shifters and amplifier, 1.3 uA of target divider
+   * - bias, with ibias
+     - 0.17
+     - 0.172
+     - ibias 100 uA, PMOS reference 26 uA, nbias 26 uA, its amplifier 5 uA, vref 14 uA
+   * - Total from vdd
+     -
+     - 14.02
+     - 16.82 mW at 1.2 V
+
+Over every corner at 1.08 V and at 1.32 V each designed block stays within -4.9 to +4.4 % of its
+design value (row block_current_spread). The idle power at 1.32 V is given with the results below.
+The pads draw only leakage (input pads below 1 nA at 105 C, the rail clamp 25 uA at ff, 1.32 V,
+105 C; rows esd_supply_leakage and input_pad_leakage).
 
 Choosing the codes
 ------------------
+
+The codes below were chosen on the channel before its bias was re-planned, with two limiting stages
+and every tail on one reference. They were not chosen again for the channel as it stands, and every
+eye row of the results holds at them; the figures of the tables in this section are those of the
+earlier channel.
 
 ctle_hf is the high shelf. Its pair is degenerated by Rs in parallel with three binary branches, each
 an rppd with a transmission gate at its middle, on when its code bit is 0, so a higher code raises the
@@ -339,11 +420,13 @@ Results
 -------
 
 Every row runs on transistors with the equalizer core extracted from its layout (capacitance only) and
-the other blocks as schematics with junction areas and estimated wire loads. The model rows come from
-the real-number model, fitted at tt by the model bench. The figures come from the ``signoff run
-signoff/channel.toml`` that .ci/run made on a clean clone of commit b5bd543 on 2026-12-22 (SIGNOFF
-PASS, 41 of 41 rows). Where a row runs at both source swings, two common modes or several codes, the
-worse figure is shown.
+the other blocks, the pads included, as schematics with junction areas and estimated wire loads. The
+model rows come from the real-number model, fitted at tt by the model bench. The figures come from the
+``signoff run signoff/channel.toml`` that .ci/run made on a clean clone of commit fb66451 on
+2026-12-23 (runs/ci_values_2026-12-23_channel.csv). It ended SIGNOFF OPEN: every row of the
+specification is met, 49 of 50 rows in all, and the open row, supply_gain_mismatch of the project's
+own, is listed in signoff/pending. Where a row runs at both source swings, two common modes or several
+codes, the worse figure is shown.
 
 .. list-table::
    :header-rows: 1
@@ -369,91 +452,174 @@ worse figure is shown.
      - 0
    * - Peak-to-peak jitter, PRBS7 (ps)
      - at most 200
-     - 60.8
-     - 62.8
-     - 88.7
-     - 88.7
-     - 72.2
-     - 91.6
-     - 69.9
+     - 63.0
+     - 90.9
+     - 104.7
+     - 129.4
+     - 68.1
+     - 109.9
+     - 76.3
    * - Random jitter, RMS, estimate from .noise (ps)
      - none
-     - 6.6
-     - 6.9
-     - 6.7
-     - 6.4
-     - 7.3
-     - 7.1
-     - 7.2
+     - 8.0
+     - 12.7
+     - 8.5
+     - 7.5
+     - 8.0
+     - 8.4
+     - 7.9
    * - Inner eye height at the slicing phase (mV)
      - at least 150
-     - 382.9
-     - 419.9
-     - 318.7
-     - 405.8
-     - 177.7
-     - 354.4
-     - 213.0
+     - 300.0
+     - 335.1
+     - 312.7
+     - 282.0
+     - 202.5
+     - 283.8
+     - 170.7
    * - CTLE boost at 640 MHz, codes 7/7 (dB)
      - at least 16
-     - 19.03
-     - 19.26
-     - 18.83
-     - 18.69
-     - 18.13
-     - 18.75
-     - 18.59
+     - 19.09
+     - 19.32
+     - 18.85
+     - 18.87
+     - 18.27
+     - 18.72
+     - 18.57
    * - ctle_mf shelf, 100 MHz over 1 MHz, codes 7/7 (dB)
      - at least 4
-     - 5.75
-     - 5.91
-     - 5.53
-     - 5.65
-     - 5.19
-     - 5.70
-     - 5.36
+     - 5.71
+     - 5.99
+     - 5.64
+     - 5.55
+     - 5.22
+     - 5.72
+     - 5.24
    * - Offset-loop phase margin, codes 0 and 7 (deg)
      - at least 60
-     - 88.5
-     - 88.3
-     - 88.9
-     - 88.1
-     - 89.1
      - 88.7
-     - 88.9
+     - 88.4
+     - 88.7
+     - 88.5
+     - 88.5
+     - 88.8
+     - 88.5
    * - Offset-loop low cut-off, codes 0 and 7 (kHz)
      - at most 200
-     - 78.5
-     - 99.5
-     - 45.1
-     - 142.4
-     - 51.7
-     - 53.7
-     - 62.7
+     - 48.8
+     - 85.1
+     - 35.2
+     - 70.2
+     - 36.8
+     - 30.5
+     - 30.8
    * - Op-amp phase margin in its filter (deg)
      - at least 60
-     - 81.1
-     - 90.6
+     - 78.9
+     - 88.2
+     - 78.0
+     - 79.9
+     - 71.6
      - 80.1
-     - 82.1
-     - 74.6
-     - 83.4
-     - 77.1
-   * - Worst gain from vdd to the output, 10 kHz to 1 GHz (dB)
+     - 75.0
+   * - Worst gain from vdd to the output (dB)
      - at most -20
-     - -27.4
-     - -25.1
-     - -30.1
-     - -25.1
-     - -33.2
-     - -28.0
-     - -30.0
+     - -26.8
+     - -23.3
+     - -28.8
+     - -24.5
+     - -32.8
+     - -33.0
+     - -32.6
+   * - Worst block current from its design value, 1.08 and 1.32 V (%)
+     - within 5
+     - -3.7
+     - -4.9
+     - -4.6
+     - +4.4
+     - -4.1
+     - +3.2
+     - -3.1
+   * - Power with data at the corner's supply (mW)
+     - none
+     - 17.22
+     - 16.01
+     - 15.62
+     - 18.80
+     - 15.24
+     - 15.52
+     - 18.71
+   * - Power at 1.32 V, idle (mW)
+     - none
+     - 18.50
+     - 18.50
+     - 18.54
+     - 18.42
+     - 18.46
+     - 18.60
+     - 18.54
+   * - Tail servo phase margin, both gate loads (deg)
+     - at least 60
+     - 80.4
+     - 80.2
+     - 82.7
+     - 79.1
+     - 81.8
+     - 82.4
+     - 79.5
+   * - Tail servo start-up error (mV)
+     - at most 20
+     - 1.3
+     - 1.6
+     - 2.1
+     - 1.1
+     - 1.9
+     - 1.9
+     - 1.1
+   * - Input return loss, worst to 1 GHz (dB)
+     - at most -10
+     - -22.7
+     - -23.0
+     - -23.4
+     - -20.5
+     - -20.8
+     - -23.4
+     - -20.8
+   * - Input peaking with 1 nH a side (dB)
+     - at most 1
+     - 0.25
+     - 0.31
+     - 0.24
+     - 0.30
+     - 0.20
+     - 0.20
+     - 0.21
+   * - Input, least real part with 1 nH a side (ohm)
+     - at least 0
+     - 69.6
+     - 75.0
+     - 73.7
+     - 65.3
+     - 63.8
+     - 73.7
+     - 64.3
+   * - Common mode 0.7 and 1.1 V, jitter (ps) / eye (mV)
+     - 200 / 150
+     - 72.5 / 297.7
+     - 118.0 / 335.1
+     - 117.9 / 305.2
+     - 137.3 / 280.5
+     - 75.3 / 191.1
+     - 140.2 / 254.0
+     - 85.2 / 159.8
 
-The shelf and supply-gain rows are the project's own. The random jitter is an estimate. ngspice's
+The rows after the offset-loop ones are the project's own. The random jitter is an estimate. ngspice's
 devices are silent in transient, so the bench divides the RMS output noise from .noise (at the
 no-signal point, integrated to 10 GHz) by the mean crossing slope of the eye. Read it beside the
-deterministic jitter above: at 6 to 7 ps RMS it adds little to the peak-to-peak figure at the bit
-error rates of a link.
+deterministic jitter above: at 5 to 13 ps RMS it adds little to the peak-to-peak figure at the bit
+error rates of a link. The power at each corner's own supply is printed by the eye bench: 17.15 to
+17.15 to 17.22 mW at tt, 15.14 to 16.01 mW at the corners at 1.08 V and 18.63 to 18.80 mW at those at
+1.32 V, with data (table above).
 
 The rows below are the project's own, at source_vpp 0.2 V (the ripple rows at both swings).
 
@@ -461,54 +627,38 @@ The rows below are the project's own, at source_vpp 0.2 V (the ripple rows at bo
    :header-rows: 1
    :widths: 34 14 13 13 13 13
 
-   * - Row
+   * - Row (project's own)
      - Limit
      - tt
      - ss_cold
      - ff_cold
      - ss_hot_bcs
-   * - PRBS15 piece, bit errors
+   * - PRBS15 piece: bit errors
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - PRBS15 piece, jitter (ps)
+   * - PRBS15 piece: jitter (ps)
      - at most 200
-     - 82.4
-     - 85.9
-     - 104.1
-     - 91.1
-   * - PRBS15 piece, eye height (mV)
+     - 90.0
+     - 130.2
+     - 147.2
+     - 88.6
+   * - PRBS15 piece: eye height (mV)
      - at least 150
-     - 376.8
-     - 415.9
-     - 401.2
-     - 172.6
-   * - Common mode 0.7 V, jitter (ps) / eye height (mV)
-     - 200 / 150
-     - 
-     - 58.1 / 422.7
-     - 
-     - 69.7 / 187.8
-   * - Common mode 1.1 V, jitter (ps) / eye height (mV)
-     - 200 / 150
-     - 
-     - 68.8 / 416.9
-     - 
-     - 76.1 / 167.8
+     - 299.1
+     - 334.0
+     - 281.7
+     - 197.7
    * - 20 mVpp of 10 MHz on vdd, jitter (ps) / eye height (mV)
      - 200 / 150
-     - 60.3 / 383.9
-     - 
-     - 
-     - 71.5 / 178.9
+     - 62.1 / 299.1
+     -
+     -
+     - 67.9 / 203.1
 
 No bit error was found in any of these runs.
-
-The common-mode eyes also ran at the other corners, outside CI (runs/cm_corners_2026-12-22.csv): 0.7
-and 1.1 V hold at tt, ss_hot, ff_cold and ff_hot (at worst 100.7 ps and 200.4 mV), but ff_hot_wcs at
-1.1 V gives 264.5 ps and 101.8 mV, and at 1.05 V 123.3 ps and 248.2 mV. signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -520,39 +670,47 @@ and 1.1 V hold at tt, ss_hot, ff_cold and ff_hot (at worst 100.7 ps and 200.4 mV
      - Source
    * - Output offset, mean and 3 sigma of 30 mismatch samples, codes 0/0
      - within 20 mV
-     - -2.86 to 1.77 mV
+     - -0.17 to 3.92 mV
      - extracted core
    * - Power from vdd and the bias reference, PRBS7
      - at most 20 mW
-     - 19.44 mW
+     - 17.22 mW
      - extracted core
    * - Jitter with a 2 mV op-amp offset, filter settled with data
      - at most 200 ps
-     - 74.0 ps
+     - 97.1 ps
      - extracted core
-   * - Jitter over 10 mismatch samples, filter settled with data
+   * - Jitter over 10 mismatch samples
      - at most 200 ps
-     - 59.8 to 66.7 ps
+     - 64.1 to 88.6 ps
      - extracted core
    * - Eye height over the same 10 samples
      - at least 150 mV
-     - 375.2 to 401.4 mV
+     - 286.4 to 301.3 mV
      - extracted core
-   * - Model jitter against the transistors', PRBS7
+   * - Power over the same 10 samples (project's own)
+     - at most 20 mW
+     - 16.70 to 17.16 mW
+     - extracted core
+   * - Worst gain from vdd to the output over 10 mismatch samples (project's own)
+     - at most -20 dB
+     - -25.1 to -8.6 dB, not met
+     - extracted core
+   * - Gain from the equalizer output to the channel output at 320 MHz, ss_hot_bcs (project's own)
+     - at least 20 dB
+     - 21.24 dB
+     - extracted core
+   * - Model jitter against transistors, PRBS7
      - within 20 ps
-     - 15.1 ps
+     - 0.6 ps (62.4 against 63.0 ps)
      - model and extracted core
-   * - Model jitter against the transistors', PRBS15 piece (project's own)
+   * - Model jitter against transistors, PRBS15 piece (project's own)
      - within 20 ps
-     - 10.2 ps
+     - 18.1 ps
      - model and extracted core
-   * - Model jitter, PRBS7 (project's own)
-     - at most 200 ps
-     - 75.9 ps
-     - model
    * - Model jitter over a whole PRBS15 period (stretch)
      - at most 130 ps
-     - 102.2 ps, met
+     - 84.2 ps
      - model
 
 The specification judges the output offset on the schematic. The offset bench runs with the
@@ -560,9 +718,12 @@ extracted core, as every bench of the channel does, and the extracted devices ta
 mismatch like the schematic's.
 
 Beyond the limits, the design aims at 130 ps of PRBS7 and PRBS15 jitter and 200 mV of eye at every
-corner and crossing. The jitter holds it (at most 91.6 ps on PRBS7 and 104.1 ps on the piece), the eye
-does not at ss_hot_bcs, where its rows give 167.8 to 187.8 mV at source_vpp 0.2 V; signoff/pending
-lists it.
+corner and crossing, and the bias re-plan at 250 mV of eye, 15.5 mW at tt and -30 dB from vdd to the
+output over the mismatch samples. The jitter holds 130 ps but at ff_cold on the PRBS15 piece (147.2 ps)
+and at 1.1 V common mode at ff_cold and ff_hot_wcs (137.3 and 140.2 ps). The eye holds 200 mV but at
+ff_hot (170.7 mV, 159.8 mV at 1.1 V), at ss_hot_bcs at 1.1 V and on the PRBS15 piece (191.1 and 197.7
+mV), and at the hot crossing of fast transistors with low-value passives (164.0 mV). signoff/pending
+lists each.
 
 .. image:: offset_histogram.png
 
@@ -578,7 +739,10 @@ Crossings
 
 Each block's shortest bench also ran once at six crossings of the specification's ranges (``make
 crossings``, runs/crossings_2026-12-22.csv, on a clean clone of commit b5bd543 with the extracted
-core, SIGNOFF PASS). Every row holds there. The crossings take the codes of the nearest corner, and
+core, SIGNOFF PASS), on the channel before its bias was re-planned. The crossings have not been run
+again as a whole since; the eye at the two hot crossings with low-value passives was run on the
+re-planned channel (commit 916612d): 202.5 mV with slow transistors and 164.0 mV with fast ones, at
+86.0 ps. Every row held there on the earlier channel. The crossings take the codes of the nearest corner, and
 the worse of both source swings is shown.
 
 .. list-table::
@@ -666,7 +830,7 @@ Channel model
 
 model/channel.sv is a real-number SystemVerilog model sampled 64 times a unit interval. The source,
 cable and termination are an FIR of their pulse response, each CTLE stage is two zero-pole pairs and an
-output pole, each limiting stage and the driver a tanh with its gain and clip level followed by a pole,
+output pole, each of the three limiting stages and the driver a tanh with its gain and clip level followed by a pole,
 and the offset loop an integrator that starts at its no-signal state. la1's output also carries a
 shelf, a pole near 165 MHz below a zero near 205 MHz at tt, because the inject pair's gates follow that
 output through their gate-drain capacitance. model/README.md gives the equations, the fit and the
@@ -677,19 +841,18 @@ corner from its own runs of the channel with the extracted core: a pulse respons
 from the eye bench's source, cable and termination, each stage's AC response, a slow ramp for the
 limiters' clip levels, and the closed loop's low cut-off. It then runs the model over PRBS7, a whole
 PRBS15 period and the PRBS15 piece in Verilator, runs the transistor eye decks over PRBS7 and the
-piece itself, and measures all of them with benches/eye.py. In the CI run the model gives 75.9 ps and
-348.6 mV against 60.8 ps and 382.9 mV on transistors over PRBS7, and 92.6 ps against 82.4 ps on the
-piece; over a whole PRBS15 period it gives 102.2 ps and 334.0 mV, within the specification's stretch
-of 130 ps. The planted fault tests/faults/la_stage_pair_length.patch, which draws the limiting pairs
-at 1.3 um, moves the model's jitter to 457.1 ps, and the row model_jitter catches it.
+piece itself, and measures all of them with benches/eye.py. The model's input is the pulse response at
+ctle_hf's gates, behind the pads' secondary resistors. In the CI run the model gives 62.4 ps and 281.2
+mV against 63.0 ps and 300.0 mV on transistors over PRBS7, and 71.9 ps against 90.0 ps on the piece;
+over a whole PRBS15 period it gives 84.2 ps and 278.1 mV, within the specification's stretch of 130
+ps. The planted fault tests/faults/la_stage_pair_length.patch, which draws the limiting pairs at 1.3
+um, moves the model's jitter to 540.9 ps, and the row model_jitter catches it.
 
 .. image:: model_eye.png
 
-The model's remaining gap arises in la1. The offset loop's correction follows the pattern at MHz
-rates on transistors, by 1 to 1.5 mV between the inject gates, which the model's integrator does not
-(design notes, channel model). At the codes chosen it gives up to 15 ps more jitter than the
-transistors, and the code choice weighs that against PRBS15, where the model and the transistors
-agree within 10 ps.
+The model's remaining gap arises in ctle_hf and la1, whose errors have opposite signs on PRBS7 (design
+notes, channel model). On the PRBS15 piece they no longer cancel, and the model gives 18.1 ps less
+jitter than the transistors, within the 20 ps of its row.
 
 Bench cable
 -----------
@@ -763,14 +926,14 @@ wide straps, which leaves 1.0 to 2.8 ohm of wiring a side beyond the rppd heads.
 196.2 x 132.9 um (26,100 um2). signoff/eq_core.toml signs it off alone: DRC clean, LVS matched, and
 the boost at code 7/7 on the extracted netlist at four corners (18.69 to 19.26 dB in the CI run).
 
-Each stage takes its tail bias from a pin of its own, so that a bias servo outside the core can set
-each stage's tail current. The two bias lines are parted in the tap column between the stages and
+Each stage takes its tail bias from a pin of its own, so that the bias servo of each stage, outside
+the core, sets its tail current. The two bias lines are parted in the tap column between the stages and
 reach the west and east edges below the input and output lines, so a line from outside meets no
 signal net on its way in. midp and midn, the outputs of ctle_hf, are pins for a servo that senses
 their common mode through high-value resistors. They leave the lines between the stages on equal
-Metal5 stubs that cross the vdd rail to the north edge. The channel ties nbias_hf and nbias_mf to its
-one nbias net and leaves midp and midn on its nets eq_midp and eq_midn. Positions are in um from the
-core's lower left corner.
+Metal5 stubs that cross the vdd rail to the north edge. In the channel nbias_hf and nbias_mf are the
+gates of the two stages' servos, and midp and midn feed ctle_mf's servo its input common mode.
+Positions are in um from the core's lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -819,10 +982,10 @@ Changes from the published design
 
 The channel follows the uplink channel of the GBCR2 receiver (Characterization and quality control
 test of a gigabit cable receiver ASIC (GBCR2) for the ATLAS Inner Tracker Detector upgrade, section
-2). Three things changed on SG13G2.
+2). Four things changed on SG13G2.
 
 * No peaking inductors. The bandwidth of each stage comes from its resistive load and its current
-  alone, so the limiting stages run at 1.0 and 1.5 mA and the driver has a pre-driver. The channel
+  alone, so the limiting chain is three stages of 0.9 to 1.4 mA and the driver has a pre-driver. The channel
   holds no spiral, which keeps it small and keeps neighbouring channels from coupling through one.
 * No retiming phase shifter. The published channel can retime the data with a DLL phase shifter, at
   18.4 mW for the shifter and 1.2 mW a channel. This channel is the non-retiming mode only, and the
@@ -831,8 +994,11 @@ test of a gigabit cable receiver ASIC (GBCR2) for the ATLAS Inner Tracker Detect
   its SiGe HBTs and thick-oxide MOS are not used, so every tail, pair and switch must keep its headroom
   at 1.08 V on 0.13 um devices. The published equalizer has three high-frequency CTLE stages, a
   mid-frequency one and a low-frequency one. Here two stages cover the whole cable response, a high
-  shelf and a low shelf, with 18.1 to 19.3 dB at 640 MHz at code 7/7 in the CI run (extracted core),
-  and the limiting chain is two stages as in the published one.
+  shelf and a low shelf, with 18.3 to 19.3 dB at 640 MHz at code 7/7 in the CI run (extracted core),
+  and the limiting chain has three stages where the published one has two, because at 1.08 V and 105
+  C with low-value passives the 1.2 V devices give too little gain per stage.
+* Every tail is held by a servo of its own against a replica of its stage, because this kit's NMOS
+  change their current by several percent per 0.1 V of Vds even at long channel lengths.
 
 
 Files

@@ -941,6 +941,12 @@ Supply ripple with mismatch
    dB of gain after the equalizer carries it to the output. Five attempts are recorded in
    runs/supply_gain_mismatch_2026-12-23.csv, and signoff/pending lists the row.
 
+Top of the common-mode range at ff_hot_wcs
+   At 1.1 V of input common mode and ff_hot_wcs ctle_hf's tails sat at 0.65 V of Vds, ran about 30 %
+   above 0.6 mA a side, and dropped enough on their wcs loads to put the input pair in triode (264.5 ps
+   and 101.8 mV). Held at 0.6 mA by their servo they leave the pair saturated: 140.2 ps and 254.0 mV
+   there in the CI run of fb66451.
+
 Block bench from one deck at three supplies
    The block-current bench first stepped its supply inside one run. After the step to 1.32 V at
    ss_cold Newton failed from the 1.08 V solution, and the transient fallback left the equalizer at

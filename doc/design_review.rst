@@ -382,11 +382,12 @@ results.
        headroom. Run at every corner, 1.1 V fails at ff_hot_wcs: 264.5 ps and 101.8 mV, with ctle_hf's
        input pair in triode (sources at 0.650 V, drains at 0.713 V).
      - high
-     - None yet. It needs more room between ctle_hf's load drop and its sources. The range held at
-       every corner is 0.7 to 1.05 V (123.3 ps and 248.2 mV at ff_hot_wcs), and signoff/pending lists
-       the miss.
-     - runs/cm_corners_2026-12-22.csv; doc/design_notes.rst (top of the common-mode range at the fast
-       corner).
+     - Taken with the bias re-plan (finding 39). ctle_hf's tails are now held at 0.6 mA a side by
+       their own servo, where they had run above it at the high Vds that 1.1 V gives, and the extra
+       load drop had pushed the pair into triode. In the CI run of fb66451, 1.1 V gives 140.2 ps and
+       254.0 mV at ff_hot_wcs, and 0.7 and 1.1 V hold both eye limits at every corner.
+     - Rows function_cm, jitter_cm and eye_height_cm at 0.7 and 1.1 V at every corner;
+       runs/cm_corners_2026-12-22.csv for the failing case.
 
 Review of the bias and the input network
 ----------------------------------------

@@ -5,117 +5,127 @@ NRZ data that arrives through 6 m of AWG34 twinax with 25 dB of loss at 1 GHz, a
 serializer's CML receiver (100 ohm differential, 200 fF per side). A two-stage CTLE with switched
 source degeneration equalizes the whole cable response: ctle_hf is the high shelf, from a zero near 70
 to 200 MHz, and ctle_mf a low shelf from a zero near 20 to 30 MHz, which takes out the cable's
-skin-effect tail that long runs of one bit expose. Two resistively loaded limiting stages restore the
+skin-effect tail that long runs of one bit expose. Three resistively loaded limiting stages restore the
 swing, an active RC offset loop cancels the DC offset, and a CML driver with a pre-driver and 50 ohm
-back-termination drives the output. The input takes a common mode from 0.7 to 1.05 V at every corner,
-and to 1.1 V at all but one, and supply ripple stays common mode to the output. The equalizer core is
-drawn in Magic and every row runs with its extracted netlist. The channel follows the uplink channel of
-the GBCR2 paper (Characterization and quality control test of a gigabit cable receiver ASIC (GBCR2) for
-the ATLAS Inner Tracker Detector upgrade, section 2), without peaking inductors or a retiming phase
+back-termination drives the output. Every tail is held at its design current by a servo of its own
+against a replica of its stage, from a reference that follows ibias whatever the resistor corner. The
+four pads carry the kit's ESD diodes, a rail clamp sits between vdd and vss, and a secondary resistor
+keeps the input pads off the first stage's gates. The input takes a common mode from 0.7 to 1.1 V at
+every corner, and supply ripple stays common mode to the output. The equalizer core is drawn in Magic
+and every row runs with its extracted netlist. The channel follows the uplink channel of the GBCR2
+paper (Characterization and quality control test of a gigabit cable receiver ASIC (GBCR2) for the
+ATLAS Inner Tracker Detector upgrade, section 2), without peaking inductors or a retiming phase
 shifter, and with 1.2 V sg13_lv MOS only.
 
 ```
- cable    +------+   +---------+   +---------+   +-----+   +-----+   +-----------+   100 ohm
- -------->| term |-->| ctle_hf |-->| ctle_mf |-->| la1 |-->| la2 |-->| cml_driver|---+--> 200 fF/side
-          +------+   +---------+   +---------+   +-----+   +-----+   +-----------+   |
-                      hf<2:0>       mf<2:0>        ^ offset_inject                    |
-                     (eq_core, drawn)              |                                  |
-                                                   +---- offset_filter (RC + opamp) <-+
- ibias --> bias --> nbias to every tail
+          +--------+   +---------+   +---------+   +-----+   +-----+   +-----+   +------------+   +--------+
+ cable -->| pad_in |-->| ctle_hf |-->| ctle_mf |-->| la1 |-->| la2 |-->| la3 |-->| cml_driver |-->| pad_out |--> 100 ohm
+          | + term |   +---------+   +---------+   +-----+   +-----+   +-----+   +------------+   +--------+    200 fF/side
+          +--------+    hf<2:0>       mf<2:0>        ^ offset_inject                    |
+                       (eq_core, drawn)              |                                  |
+                                                     +---- offset_filter (RC + op-amp) <+
+ ibias --> bias --> one tail_servo for each stage's tail; rail_clamp between vdd and vss
 ```
 
 ## Results
 
 Every row runs with the equalizer core extracted from its layout (capacitance only) and the other
-blocks as schematics with junction areas and estimated wire loads. The figures come from the
-`signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit b5bd543 on
-2026-12-22, which gave SIGNOFF PASS (41 of 41 rows, 3 of 3 planted faults caught). Where a row runs
-at both source swings (source_vpp 0.2 V and 0.4 V), two common modes or several codes, the worse
-figure is shown. The eyes run at the codes of each corner (Equalizer codes below).
+blocks, the pads included, as schematics with junction areas and estimated wire loads. The figures
+come from the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit fb66451
+on 2026-12-23 (runs/ci_values_2026-12-23_channel.csv). It ended SIGNOFF OPEN: every row of the
+specification and 49 of the 50 rows in all are met and 4 of 4 planted faults caught, and the one
+open row, supply_gain_mismatch of the project's own, is listed in signoff/pending. Where a row runs
+at both source swings, two common modes or several codes, the worse figure is shown. The eyes run at
+the codes of each corner (Equalizer codes below).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_hot_wcs | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors over 254 PRBS7 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Peak-to-peak jitter, PRBS7 after the cable (ps) | at most 200 | 60.8 | 62.8 | 88.7 | 88.7 | 72.2 | 91.6 | 69.9 |
-| Inner eye height at the slicing phase (mV) | at least 150 | 382.9 | 419.9 | 318.7 | 405.8 | 177.7 | 354.4 | 213.0 |
-| Random jitter, RMS, estimate from .noise (ps) | none | 6.6 | 6.9 | 6.7 | 6.4 | 7.3 | 7.1 | 7.2 |
-| CTLE boost at 640 MHz, codes 7/7 (dB) | at least 16 | 19.03 | 19.26 | 18.83 | 18.69 | 18.13 | 18.75 | 18.59 |
-| ctle_mf low shelf, gain at 100 MHz over 1 MHz, codes 7/7 (dB) | at least 4 | 5.75 | 5.91 | 5.53 | 5.65 | 5.19 | 5.70 | 5.36 |
-| Offset-loop phase margin (deg) | at least 60 | 88.5 | 88.3 | 88.9 | 88.1 | 89.1 | 88.7 | 88.9 |
-| Offset-loop low cut-off (kHz) | at most 200 | 78.5 | 99.5 | 45.1 | 142.4 | 51.7 | 53.7 | 62.7 |
-| Op-amp phase margin in its filter (deg) | at least 60 | 81.1 | 90.6 | 80.1 | 82.1 | 74.6 | 83.4 | 77.1 |
-| Worst gain from vdd to the output, 10 kHz to 1 GHz (dB) | at most -20 | -27.4 | -25.1 | -30.1 | -25.1 | -33.2 | -28.0 | -30.0 |
+| Peak-to-peak jitter, PRBS7 after the cable (ps) | at most 200 | 63.0 | 90.9 | 104.7 | 129.4 | 68.1 | 109.9 | 76.3 |
+| Inner eye height at the slicing phase (mV) | at least 150 | 300.0 | 335.1 | 312.7 | 282.0 | 202.5 | 283.8 | 170.7 |
+| Random jitter, RMS, estimate from .noise (ps) | none | 8.0 | 12.7 | 8.5 | 7.5 | 8.0 | 8.4 | 7.9 |
+| CTLE boost at 640 MHz, codes 7/7, secondary in place (dB) | at least 16 | 19.09 | 19.32 | 18.85 | 18.87 | 18.27 | 18.72 | 18.57 |
+| ctle_mf low shelf, gain at 100 MHz over 1 MHz, codes 7/7 (dB) | at least 4 | 5.71 | 5.99 | 5.64 | 5.55 | 5.22 | 5.72 | 5.24 |
+| Offset-loop phase margin (deg) | at least 60 | 88.7 | 88.4 | 88.7 | 88.5 | 88.5 | 88.8 | 88.5 |
+| Offset-loop low cut-off (kHz) | at most 200 | 48.8 | 85.1 | 35.2 | 70.2 | 36.8 | 30.5 | 30.8 |
+| Op-amp phase margin in its filter (deg) | at least 60 | 78.9 | 88.2 | 78.0 | 79.9 | 71.6 | 80.1 | 75.0 |
+| Worst gain from vdd to the output, 10 kHz to 1 GHz (dB) | at most -20 | -26.8 | -23.3 | -28.8 | -24.5 | -32.8 | -33.0 | -32.6 |
+| Worst block current from its design value, 1.08 and 1.32 V (%) | within 5 | -3.7 | -4.9 | -4.6 | +4.4 | -4.1 | +3.2 | -3.1 |
+| Power with data at the corner's supply (mW) | none | 17.22 | 16.01 | 15.62 | 18.80 | 15.24 | 15.52 | 18.71 |
+| Power at 1.32 V, idle (mW) | none | 18.50 | 18.50 | 18.54 | 18.42 | 18.46 | 18.60 | 18.54 |
+| Tail servo phase margin, smallest and largest gate load (deg) | at least 60 | 80.4 | 80.2 | 82.7 | 79.1 | 81.8 | 82.4 | 79.5 |
+| Tail servo start-up, replica from its target 8 us after a 2 us supply ramp (mV) | at most 20 | 1.3 | 1.6 | 2.1 | 1.1 | 1.9 | 1.9 | 1.1 |
+| Input return loss, worst to 1 GHz (dB) | at most -10 | -22.7 | -23.0 | -23.4 | -20.5 | -20.8 | -23.4 | -20.8 |
+| Input with 1 nH of bond wire a side: peaking (dB) | at most 1 | 0.25 | 0.31 | 0.24 | 0.30 | 0.20 | 0.20 | 0.21 |
+| Input with 1 nH a side: least real part, 10 MHz to 20 GHz (ohm) | at least 0 | 69.6 | 75.0 | 73.7 | 65.3 | 63.8 | 73.7 | 64.3 |
+| Input common mode 0.7 and 1.1 V: jitter (ps) / eye height (mV), no bit error | 200 / 150 | 72.5 / 297.7 | 118.0 / 335.1 | 117.9 / 305.2 | 137.3 / 280.5 | 75.3 / 191.1 | 140.2 / 254.0 | 85.2 / 159.8 |
 
-The rows of the project's own on long runs, the input common mode and supply ripple run where they
-judge most: the PRBS15 piece at typical and at the corners of worst jitter, least eye and most
-boost, the common mode where the first stage has least headroom (ss_cold) and least gain
-(ss_hot_bcs), and the ripple at typical and at the corner of least eye. Each runs at source_vpp
-0.2 V, the ripple rows at both swings.
+The power row at tt is 17.15 to 17.22 mW with data (limit 20 mW, and 17.5 mW as the bias re-plan's
+bound), and 16.82 mW idle (block_current at tt, 1.2 V; doc/datasheet.rst, bias and power). The gain
+from the equalizer output to the channel output at 320 MHz is 21.24 dB at ss_hot_bcs (row
+post_eq_gain, at least 20 dB), where every stage is linear. The pads' leakage at 105 C is printed: the
+input pads draw 0.43 nA from the line, and the supply 2.0 uA at ss_hot and ss_hot_bcs and 23.1 and 25.4
+uA at ff_hot_wcs and ff_hot, almost all of it the rail clamp.
+
+The rows of the project's own on long runs and supply ripple run where they judge most: the PRBS15
+piece at typical and at the corners of worst jitter, least eye and most boost, and the ripple at
+typical and at the corner of least eye. Each runs at source_vpp 0.2 V, the ripple rows at both
+swings.
 
 | Row (project's own) | Limit | tt | ss_cold | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
 | PRBS15 piece of 600 bits with its runs of 15 and 14: bit errors | 0 | 0 | 0 | 0 | 0 |
-| PRBS15 piece: jitter (ps) | at most 200 | 82.4 | 85.9 | 104.1 | 91.1 |
-| PRBS15 piece: eye height (mV) | at least 150 | 376.8 | 415.9 | 401.2 | 172.6 |
-| Input common mode 0.7 V: jitter (ps) / eye height (mV), no bit error | 200 / 150 | | 58.1 / 422.7 | | 69.7 / 187.8 |
-| Input common mode 1.1 V: jitter (ps) / eye height (mV), no bit error | 200 / 150 | | 68.8 / 416.9 | | 76.1 / 167.8 |
-| 20 mVpp of 10 MHz on vdd: jitter (ps) / eye height (mV) | 200 / 150 | 60.3 / 383.9 | | | 71.5 / 178.9 |
-
-At the other corners the same common-mode eyes ran outside CI (runs/cm_corners_2026-12-22.csv): 0.7
-and 1.1 V hold at tt, ss_hot, ff_cold and ff_hot, but at ff_hot_wcs 1.1 V gives 264.5 ps and 101.8 mV,
-over both limits, because ctle_hf's input pair falls into triode there; 1.05 V gives 123.3 ps and
-248.2 mV. signoff/pending lists it (design notes, top of the common-mode range at the fast corner).
+| PRBS15 piece: jitter (ps) | at most 200 | 90.0 | 130.2 | 147.2 | 88.6 |
+| PRBS15 piece: eye height (mV) | at least 150 | 299.1 | 334.0 | 281.7 | 197.7 |
+| 20 mVpp of 10 MHz on vdd: jitter (ps) / eye height (mV) | 200 / 150 | 62.1 / 299.1 | | | 67.9 / 203.1 |
 
 | Row at tt | Limit | Figure |
 |---|---|---|
-| Output offset, mean and 3 sigma of 30 samples, codes 0/0 | within 20 mV | -2.86 to 1.77 mV |
-| Power from vdd and the bias reference | at most 20 mW | 19.44 mW |
-| Jitter with a 2 mV op-amp offset, filter settled with data | at most 200 ps | 74.0 ps |
-| Jitter over 10 mismatch samples, filter settled with data | at most 200 ps | 59.8 to 66.7 ps |
-| Eye height over the same 10 samples | at least 150 mV | 375.2 to 401.4 mV |
-| Model jitter against transistors, PRBS7 | within 20 ps | 15.1 ps (75.9 against 60.8 ps) |
-| Model jitter against transistors, PRBS15 piece (project's own) | within 20 ps | 10.2 ps (92.6 against 82.4 ps) |
-| Model jitter, PRBS7 (project's own) | at most 200 ps | 75.9 ps |
-| Model jitter over a whole PRBS15 period (stretch, gates nothing) | at most 130 ps | 102.2 ps, met |
+| Output offset, mean and 3 sigma of 30 samples, codes 0/0 | within 20 mV | -0.17 to 3.92 mV |
+| Power from vdd and the bias reference | at most 20 mW | 17.22 mW |
+| Jitter with a 2 mV op-amp offset, filter settled with data | at most 200 ps | 97.1 ps |
+| Jitter over 10 mismatch samples, filter settled with data | at most 200 ps | 64.1 to 88.6 ps |
+| Eye height over the same 10 samples | at least 150 mV | 286.4 to 301.3 mV |
+| Power over the same 10 samples | at most 20 mW | 16.70 to 17.16 mW |
+| Worst gain from vdd to the output over 10 mismatch samples (project's own) | at most -20 dB | -25.1 to -8.6 dB, not met |
+| Model jitter against transistors, PRBS7 | within 20 ps | 0.6 ps (62.4 against 63.0 ps) |
+| Model jitter against transistors, PRBS15 piece (project's own) | within 20 ps | 18.1 ps |
+| Model jitter, PRBS7 (project's own) | at most 200 ps | 62.4 ps |
+| Model jitter over a whole PRBS15 period (stretch, gates nothing) | at most 130 ps | 84.2 ps, met |
 
 signoff/eq_core.toml signs the drawn core off alone (SIGNOFF PASS in the same CI run): DRC finds
-nothing, LVS matches, and the boost at codes 7/7 is 18.69 to 19.26 dB over tt, ss_cold, ss_hot and
-ff_cold. The planted faults were caught: the small shelf capacitor of ctle_mf by ctle_shelf
-(0.51 dB at ff_cold), the inject reference's filter on vss by supply_gain (+26.4 dB at ss_cold), the
-1.3 um limiting pairs by model_jitter (457.1 ps), and the short across a source trunk of the drawn
-core by LVS.
+nothing, LVS matches, and the boost at codes 7/7 is 18.87 to 19.32 dB over tt, ss_cold, ss_hot and
+ff_cold (runs/ci_values_2026-12-23_eq_core.csv). The planted faults were caught: the small shelf
+capacitor of ctle_mf by ctle_shelf (0.52 dB at ss_hot_bcs), the inject reference's filter on vss by
+supply_gain (+25.1 dB at ss_cold), a tail servo's replica drawn at half a tail finger by
+block_current_spread (+150.5 % at ss_cold, 1.08 V), the 1.3 um limiting pairs by model_jitter (540.9
+ps), and the short across a source trunk of the drawn core by LVS.
 
-The same CI run took 21 min 34 s of wall time on an 8-core machine and 98.6 CPU-min (5875.9 s user and
-39.0 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME); the channel's configuration
-took 1234 s, of which 218 s were the three planted faults, and the core's 13 s. A sweep of three
-ngspice runs shared the machine through the whole run. A second clean-clone run, of commit c0c0cf3 (the
-model fit simplified, figures the same: model gaps 15.1 and 10.2 ps), with the machine otherwise idle,
-gave SIGNOFF PASS on both configurations in 15 min 12 s and 91.0 CPU-min (5420.1 s user and 36.5 s
-system).
+The same CI run took 24 min 57 s of wall time on an 8-core machine that ran nothing else and 166
+CPU-min (9908.4 s user and 52.4 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME);
+the channel's configuration took 1441 s, of which 281 s were the four planted faults, and the core's
+12 s. That is within the specification's aim of 30 minutes on 8 cores but above the 100 CPU-min of the
+earlier channel, mostly from the common-mode eyes now run at every corner; on 2 cores it would take
+about 85 minutes.
 
 The jitter rows are deterministic jitter over every crossing of the compared record. The random
 jitter is an estimate, the RMS output noise from .noise at the no-signal point divided by the mean
 crossing slope, because ngspice's devices are silent in transient. The eye height is read at the
 slicing phase, midway between the mean crossings.
 
-Each block's shortest bench also ran at six crossings of the specification's ranges (`make
-crossings`, runs/crossings_2026-12-22.csv, a clean clone of b5bd543): every row holds there, with at
-worst 145.5 ps of jitter (ff, wcs passives, 1.32 V, -40 C, at the codes of ff_cold) and 177.7 mV of
-eye height (ss, bcs passives, 1.08 V, 105 C).
-
-The margins aimed at beyond the limits, at most 130 ps of PRBS7 and PRBS15 jitter and at least
-200 mV of eye at every corner and crossing, hold for the jitter at every corner (at most 91.6 ps on
-PRBS7 and 104.1 ps on the piece). They do not hold for the eye at ss_hot_bcs, where slow transistors
-with low-value passives at 1.08 V and 105 C give 167.8 to 187.8 mV over its eye rows at source_vpp
-0.2 V, nor for the eye at the hot crossing of fast transistors with low-value passives (178.0 mV) and
-the jitter at the cold crossing named above. signoff/pending lists them.
+The margins aimed at beyond the limits hold only in part (signoff/pending): the eye stays below 200
+mV at ff_hot (170.7 mV, 159.8 mV at 1.1 V common mode), at ss_hot_bcs at 1.1 V and on the PRBS15
+piece (191.1 and 197.7 mV), and at the hot crossing of fast transistors with low-value passives
+(164.0 mV, crossings/channel_crossings.toml at x_ff_hot_low); the jitter exceeds 130 ps at ff_cold on
+the PRBS15 piece and at 1.1 V, and at ff_hot_wcs at 1.1 V; power at tt is above the re-plan's goal of
+15.5 mW. The crossings were not run again as a whole after the re-plan.
 
 The bench cable is held to the full-length line at 10 MHz to 1 GHz by rows of the project's own, with
 25.02 dB of loss at 1 GHz (limit 24.5 to 25.5 dB). The specification's RLGC ladder of the full 6 m
 (benches/cable_ladder.sp, 334 sections a side) has rows of its own too, with 25.04 dB at 1 GHz. On the
-eye it stayed within 3.1 ps and 1.0 mV of the bridged-T at tt, ss_cold and ss_hot_bcs on the earlier
+eye it stayed within 3.1 ps and 1.0 mV of the bridged-T at tt, ss_cold and ss_hot_bcs on an earlier
 equalizer (`make cable-compare`, runs/cable_comparison_2026-12-22.csv), so the eye rows run on the
-faster bridged-T.
+faster bridged-T; that comparison has not been made on the re-planned channel.
 
 The model bench fits the real-number model at tt from its own runs of the channel, then runs the
 model and the transistor eye decks over PRBS7 and the PRBS15 piece and measures both with
@@ -126,8 +136,8 @@ every figure and the plots.
 
 | Port | Direction | Description |
 |---|---|---|
-| inp, inn | input | Cable input, DC-coupled, 100 ohm differential termination on chip, common mode 0.7 to 1.05 V (to 1.1 V at every corner but ff_hot_wcs) |
-| outp, outn | output | CML output, 50 ohm back-termination per side, about 440 mVpp differential into 100 ohm |
+| inp, inn | input | Cable input, DC-coupled, 100 ohm differential termination on chip at the pads, kit ESD diodes, common mode 0.7 to 1.1 V at every corner |
+| outp, outn | output | CML output, 50 ohm back-termination per side and kit ESD diodes, about 300 mVpp differential into 100 ohm |
 | hf0, hf1, hf2 | static input | High-shelf code of ctle_hf, hf2 the MSB, 0 weakest, 7 strongest |
 | mf0, mf1, mf2 | static input | Low-shelf code of ctle_mf, mf2 the MSB, 0 weakest, 7 strongest |
 | ibias | input | 100 uA reference current from a source tied to vdd |
@@ -165,6 +175,10 @@ No pair run on transistors had a bit error, and every neighbour stays at or belo
 | ff_hot_wcs | ff, 1.08 V, 105 C, wcs | 3 | 3 | 99.8 / 121.9 | 85.3 / 357.6 | 106.5 / 337.7 | 138.3 / 317.9 |
 | ff_hot | ff, 1.32 V, 105 C, bcs | 4 | 4 | 68.8 / 103.0 | 67.9 / 214.2 | 79.0 / 208.4 | 109.8 / 197.1 |
 
+These codes were chosen on the channel before its bias was re-planned (two limiting stages and the
+tails of one reference), and they were not chosen again for the channel as it stands; every eye row
+of the results holds at them. The figures of this table are those of that channel.
+
 On PRBS7 alone the transistors would take one code less of hf or mf at every corner (4/2 at tt,
 55.7 ps), but there the model's PRBS15 jitter is 97 to 149 ps against 86 to 122 ps at the chosen
 pairs, because the long runs need the shelves. ss_hot_bcs, ff_hot_wcs and ff_hot are corners of the
@@ -196,16 +210,20 @@ Each block is one hand-written SPICE subcircuit under circuits/, and channel.sp 
 
 | Block | Circuit | Tail current |
 |---|---|---|
-| term | Two 50 ohm rppd legs, centre tap decoupled by a cap_cmim | |
+| pad_in | diodevdd_2kv and diodevss_2kv at the pad, a 152 ohm rppd secondary, a dantenna and a dpantenna at the gate side | |
+| term | Two 50 ohm rppd legs at the pads, centre tap decoupled by a cap_cmim | |
 | ctle_hf | 240/0.13 um NMOS pair, 427 ohm rppd loads, Rs of 2.4 kohm across two 19 um cap_cmim halves, and three switched branches of 0.27, 0.53 and 1.06 times the conductance of Rs, each an rppd with a transmission gate at its middle (PMOS halves with their bodies on either side) | 2 x 0.6 mA |
 | ctle_mf | 80/0.13 um NMOS pair, 510 ohm rppd loads, a shelf branch of 125 ohm a side in series with 8 pF of cap_cmim, and Rs as an rppd string of 300 + 71 ohm a code shorted by 100 um NMOS switches | 2 x 0.6 mA |
-| eq_core | ctle_hf followed by ctle_mf, drawn by layout/eq_core.tcl | |
-| la_stage | Resistively loaded NMOS pair, 400 ohm rppd loads, used as la1 and la2 | 1.0 and 1.5 mA |
-| offset_inject | NMOS pair on la1's outputs, steered by the op-amp against vref, each gate behind its own rhigh filter on 11.3 pF to vdd | 0.5 mA |
-| opamp | Two-stage Miller op-amp, NMOS input, follower-driven PMOS mirror | 0.1 mA |
+| eq_core | ctle_hf followed by ctle_mf, drawn by layout/eq_core.tcl, with a tail-gate pin for each stage | |
+| la_stage | Resistively loaded NMOS pair, 400 ohm rppd loads, used as la1, la2 and la3 | 0.9, 1.4 and 1.0 mA |
+| offset_inject | NMOS pair on la1's outputs, degenerated by 300 ohm a side, steered by the op-amp against vref, each gate behind its own rhigh filter on 11.3 pF to vdd | 0.5 mA |
+| opamp | Two-stage Miller op-amp, NMOS input, follower-driven PMOS mirror, sinks of 1 um fingers 2 um long on a reference of its own | 0.13 mA with its reference |
 | offset_filter | Balanced RC integrator of 1.2 Mohm rhigh and 17 pF cap_cmim (three units) around the op-amp, with its matching capacitors on vdd | |
-| cml_driver | Pre-driver (60/0.2 um pair, 380 ohm loads) and output pair (200/0.2 um, 50 ohm rppd loads, local tail gate filter) | 1.4 mA and 7.5 mA nominal |
-| bias | Reference diode whose drain is held at the tails' Vds, and vref for the inject pair at vdd less 0.22 to 0.30 V | 0.12 mA |
+| cml_driver | Pre-driver (60/0.2 um pair, 380 ohm loads) and output pair (140/0.2 um, 50 ohm rppd loads), each tail on its own gate | 1.2 mA and 5.6 mA |
+| pad_out | diodevdd_2kv and diodevss_2kv at each output pad | |
+| rail_clamp | nmoscl_2 between vdd and vss | |
+| tail_servo | A 50 uA replica of its stage (a PMOS copy of the reference, the stage's input device at its input common mode, one 5 um tail finger), NMOS followers into a PMOS-pair amplifier that drives the stage's tail gate, a Miller capacitor and 2 pF to vss; one for ctle_hf, ctle_mf, la1, offset_inject, la2, la3, the pre-driver and the output stage | 61.8 uA each |
+| bias | ibias on a resistor, a PMOS reference servoed to drive the same voltage onto four times that resistance (26 uA), nbias for the level shifters, and vref for the inject pair at vdd less 0.22 to 0.30 V | 0.17 mA with ibias |
 
 Each CTLE capacitor is split into halves with opposite plates, so that its bottom-plate parasitic
 lands equally on both sides.
@@ -282,31 +300,31 @@ sits at a common mode of 0.9 V (source_cm), and the eye_ripple deck adds a sine 
 benches/block_current.sp runs the channel idle with each block's vss return through a 0 V source of
 its own, named after the instance (build/benches/channel_currents.sp, written by
 benches/ground_probe.py from circuits/channel.sp and the cells under circuits/). It prints each
-block's current, the supply current and the power at the corner's supply, at 1.08 V and at 1.32 V,
-with the bias reference counted at vdd. benches/block_current.py then takes the largest deviation of
-a tail from its design value, with its sign, over the three supplies. The spread covers eq (ctle_hf
-and ctle_mf), la1, inj, la2, drv (pre-driver and output stage) and filt (the op-amp), whose design
-values stand at the top of the deck. The script fails when the probes leave more than 0.05 mA of the
-supply current unaccounted, as they would if a block were left out of the deck's list.
+block's current, the supply current and the power, with the bias reference counted at vdd, and its
+row runs it at 1.08 V and at 1.32 V at every corner, each supply from a fresh operating point.
+benches/block_current.py then takes the largest deviation of a tail from its design value, with its
+sign. The spread covers eq (ctle_hf and ctle_mf), la1, inj, la2, la3, drv (pre-driver and output
+stage) and filt (the op-amp with its reference), whose design values stand at the top of the deck.
+The script fails when the probes leave more than 0.05 mA of the supply current unaccounted, as they
+would if a block were left out of the deck's list. benches/servo_loop.sp opens a tail servo's loop with
+a Tian probe (build/benches/tail_servo_probed.sp) with the smallest and the largest gate load, and
+benches/startup.sp ramps the supply from zero and checks that every servo holds its replica on its
+target. benches/gain_ac.sp prints the gain of each stage after the equalizer, benches/input_return.sp
+the input's S11 against 100 ohm, benches/input_stability.sp the input with 1 nH of bond wire a side,
+and benches/esd_leakage.sp the pads' and the clamp's leakage.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet. Every row of the specification is met. Three
-rows of the project's own came after the CI run above, and were run alone on the circuits of commit
-0a6d6d1, which are those of that run (`signoff run signoff/channel.toml --only spec --items ROW`).
-Power over the 10 mismatch samples of the eye rows at tt is 18.96 to 19.80 mW (limit 20 mW), from the
-same runs as their jitter and eye height. Two of them fail and are listed. block_current_spread finds
-every tail off its design value by more than 5 % at every corner, because each follows its own Vds and
-the supply: at tt the blocks run from +2.4 % (la1 at 1.08 V) to +19.5 % (filt at 1.32 V), and the worst
-is +30.0 % (filt at 1.32 V, ff_hot_wcs), where the channel draws 23.30 mW at 1.32 V.
-supply_gain_mismatch finds the worst gain from vdd to the output at -26.7 to -13.2 dB over 10 samples
-at tt, three of them above -20 dB. The list also holds the top of the input common-mode range at
-ff_hot_wcs, where 1.1 V fails both eye limits (0.7 to 1.05 V holds there), 8 m of line, which is beyond
-the channel's reach (215.2 ps at ss_cold), and two margins of the project's own that the channel
-misses: at least 200 mV of eye at ss_hot_bcs and at the hot crossings with low-value passives (167.8 to
-187.8 mV), and at most 130 ps of jitter at the crossing of fast transistors with high-value passives at
-1.32 V and -40 C (145.5 ps at the codes of ff_cold). The offset loop's correction follows the pattern
-at MHz rates on transistors, which the model leaves out; it costs the model up to 15 ps of agreement
-(design notes, channel model).
+signoff/pending lists what is not met or not built yet. Every row of the specification is met. One row
+of the project's own is not: supply_gain_mismatch finds the worst gain from vdd to the output at -25.1
+to -8.6 dB over 10 mismatch samples at tt, seven of them above -20 dB, after six recorded attempts
+(runs/supply_gain_mismatch_2026-12-23.csv). Without mismatch it holds at every corner (-23.3 dB at
+worst). The list also holds 8 m of line, which is beyond the channel's reach (run before the bias
+re-plan), the eye at the hot crossing of fast transistors with low-value passives (164.0 mV against
+the re-plan's 200 mV, five attempts in runs/eye_hot_bcs_2026-12-23.csv), and the margins of the
+project's own named above, including power at tt against the re-plan's goal of 15.5 mW. The codes of
+each corner were chosen on the channel before its bias was re-planned, and the code table by cable
+length, the crossings and the cable comparison were not run again on it. The signal path beyond the
+equalizer core, the pads and the bias are not drawn yet.
 doc/design_review.rst holds the reviews of the plan and of the landings, and doc/design_notes.rst the
 failures met in the design.
