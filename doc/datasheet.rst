@@ -4,7 +4,7 @@ acablereceiver datasheet
 acablereceiver is one uplink channel of a gigabit cable receiver on IHP SG13G2. It takes 1.28 Gb/s NRZ
 data after 6 m of AWG34 twinax, whose loss is 25 dB at 1 GHz, restores it, and drives the CML receiver
 of a serializer. The channel is made of 1.2 V sg13_lv MOS, the kit's rppd and rhigh resistors, its
-cap_cmim capacitors and its ESD devices. It draws POWER_TT mW from 1.2 V at tt with data (the CI run of
+cap_cmim capacitors and its ESD devices. It draws 17.2 mW from 1.2 V at tt with data (the CI run of
 the results below, extracted core).
 
 .. code-block:: text
@@ -730,9 +730,9 @@ lists each.
 .. image:: eye_tt.png
 .. image:: eye_worst.png
 
-The eyes above are at tt and at ss_hot_bcs, the corner of least eye height, at source_vpp 0.2 V
-(``make datasheet`` on commit b5bd543, its own runs of the eye bench). ss_cold is in
-doc/eye_ss_cold.png.
+The eyes above are at tt and at ss_hot_bcs at source_vpp 0.2 V, on the circuits of commit ef0206f
+(the eye runs of ``make datasheet``, made with three runs at a time). ss_cold is in
+doc/eye_ss_cold.png. ff_hot has the least eye height of all, 170.7 mV.
 
 Crossings
 ~~~~~~~~~
@@ -924,7 +924,8 @@ drawn core gives the schematic's supply gain within 0.01 dB at every corner. The
 degeneration element over 3 um metal4 trunks under metal5 through via arrays, and the tails return on
 wide straps, which leaves 1.0 to 2.8 ohm of wiring a side beyond the rppd heads. The core measures
 196.2 x 132.9 um (26,100 um2). signoff/eq_core.toml signs it off alone: DRC clean, LVS matched, and
-the boost at code 7/7 on the extracted netlist at four corners (18.69 to 19.26 dB in the CI run).
+the boost at code 7/7 on the extracted netlist at four corners (18.87 to 19.32 dB in the CI run of
+fb66451).
 
 Each stage takes its tail bias from a pin of its own, so that the bias servo of each stage, outside
 the core, sets its tail current. The two bias lines are parted in the tap column between the stages and
@@ -971,7 +972,8 @@ Positions are in um from the core's lower left corner.
      - Strap under the tails across both stages, y 95.80 to 100.55, labelled between the stages
 
 ``make rc-extraction`` runs the channel with the core extracted with wire resistance as well as
-capacitance (runs/rc_extraction_2026-12-22.csv, a clean clone of b5bd543, source_vpp 0.2 V): at tt
+capacitance (runs/rc_extraction_2026-12-22.csv, a clean clone of b5bd543 before the bias re-plan, not run
+since, source_vpp 0.2 V): at tt
 the jitter goes from 60.8 to 64.2 ps and the eye from 382.9 to 375.4 mV, at ss_hot_bcs from 72.2 to
 75.2 ps and from 177.7 to 171.9 mV, and the boost at 7/7 loses 0.30 and 0.27 dB, with no bit error.
 The sources meet 1.0 to 2.8 ohm of wiring a side beyond the rppd heads, and the tails rise by 0.8 to

@@ -245,7 +245,8 @@ signoff/eq_core.toml signs the core off alone: DRC, LVS, and ctle_boost on the e
 four corners. The block measures 196.2 x 132.9 um (26,100 um2).
 
 `make rc-extraction` runs the channel with the core extracted with wire resistance as well as
-capacitance (runs/rc_extraction_2026-12-22.csv, a clean clone of b5bd543, source_vpp 0.2 V): at tt
+capacitance (runs/rc_extraction_2026-12-22.csv, a clean clone of b5bd543 before the bias re-plan, not run
+since, source_vpp 0.2 V): at tt
 the jitter goes from 60.8 to 64.2 ps and the eye from 382.9 to 375.4 mV, at ss_hot_bcs from 72.2 to
 75.2 ps and from 177.7 to 171.9 mV, and the boost at 7/7 loses 0.30 and 0.27 dB, with no bit error.
 The sources meet 1.0 to 2.8 ohm of wiring a side beyond the rppd heads, and the tails rise by 0.8 to
