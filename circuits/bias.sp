@@ -11,19 +11,19 @@ XRb2 ibias vss vss rppd w=1u l=53.5u
 * servos run at 0.25 V less Vsd than this reference.
 XRc1 ref ref_mid vss rppd w=1u l=51.4u
 XRc2 ref_mid vss vss rppd w=1u l=51.4u
-XMpa ref pbias vdd vdd sg13_lv_pmos w=16u l=2u $ long, so the copies' lower Vsd costs under 1 %
+XMpa ref pbias vdd vdd sg13_lv_pmos w=16u l=2u $ long, for a flat output; the ratio makes up the copies' 3 to 5 %
 XMpb ref pbias vdd vdd sg13_lv_pmos w=16u l=2u
 
 * servo amplifier
 * Its tail is a resistor, so the reference starts with no other bias present.
-XMa1 amp_d ref amp_s vss sg13_lv_nmos w=0.5u l=1u $ narrow, so pbias can fall to 0.38 V at ss_cold
+XMa1 amp_d ref amp_s vss sg13_lv_nmos w=0.5u l=1u $ narrow, so pbias can fall below 0.45 V at ss_cold
 XMa2 pbias ibias amp_s vss sg13_lv_nmos w=0.5u l=1u
 XMa3 amp_d amp_d vdd vdd sg13_lv_pmos w=3.2u l=2u $ the copies' density, so pbias sits at amp_d
 XMa4 pbias amp_d vdd vdd sg13_lv_pmos w=3.2u l=2u
 XRa amp_s vss vss rhigh w=0.5u l=22u $ 60 kohm, about 5 uA
 XCp pbias vdd cap_cmim w=20u l=20u $ 0.6 pF, with the copies' gates the loop's dominant pole
 
-* nbias for the servo amplifiers, the op-amp and vref, a half unit finger at 25 uA
+* nbias for the servos' level shifters and vref, 26 uA at the tails' density
 XMpn nref pbias vdd vdd sg13_lv_pmos w=16u l=2u
 XMpn2 nref pbias vdd vdd sg13_lv_pmos w=16u l=2u
 XMn1 nref nbias vss vss sg13_lv_nmos w=1.25u l=0.5u

@@ -43,8 +43,8 @@ XMc2 gate amp_d vss vss sg13_lv_nmos w=0.5u l=2u
 
 * compensation
 * A Miller capacitor across the replica splits its poles. The replica drain
-* follows vdd through the PMOS copies near 200 MHz, so the gate also sits on a
-* capacitor to vss, which takes that coupling from -18 to about -28 dB.
+* follows vdd through the PMOS copies near 200 MHz, where the Miller capacitor
+* alone put vdd on the gate at -18 dB, so the gate also sits on a capacitor to vss.
 XCm gate drain cap_cmim w=26u l=26u $ 1 pF
 XCg gate vss cap_cmim w=36.5u l=36.5u $ 2 pF besides the tails' gates
 .ends
