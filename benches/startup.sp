@@ -31,7 +31,7 @@ Cln outn 0 200f
 set servos = ( hf mf la1 inj la2 la3 pre out )
 save vdd#branch outp outn
 foreach servo $servos
-  save xdut.gate_{$servo} xdut.xservo_{$servo}.drain xdut.xservo_{$servo}.target
+  save xdut.xservo_{$servo}.drain xdut.xservo_{$servo}.target
 end
 
 * settled state
