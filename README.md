@@ -104,9 +104,12 @@ ps), and the short across a source trunk of the drawn core by LVS.
 The same CI run took 24 min 57 s of wall time on an 8-core machine that ran nothing else and 166
 CPU-min (9908.4 s user and 52.4 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME);
 the channel's configuration took 1441 s, of which 281 s were the four planted faults, and the core's
-12 s. That is within the specification's aim of 30 minutes on 8 cores but above the 100 CPU-min of the
-earlier channel, mostly from the common-mode eyes now run at every corner; on 2 cores it would take
-about 85 minutes.
+12 s. A second clean-clone run, of commit 380f33d (a bench comment and an unused save changed since),
+gave the same values in 33 min 25 s and 224 CPU-min (13377.7 s user and 69.7 s system), also with
+the machine otherwise idle, so the time varies from run to run by a third. The first run is within
+the specification's aim of 30 minutes on 8 cores and the second is not, and both are above the 100
+CPU-min of the earlier channel, mostly from the common-mode eyes now run at every corner; on 2 cores
+the CI would take 85 to 115 minutes.
 
 The jitter rows are deterministic jitter over every crossing of the compared record. The random
 jitter is an estimate, the RMS output noise from .noise at the no-signal point divided by the mean
