@@ -1103,10 +1103,10 @@ Lumped ladder late at high frequencies
    chain's own cut-off to 4.80 GHz (3.92 GHz as a lumped LC section), with no added unknowns. The
    phase delay error is now -8 ps at 100 MHz and -40 ps at 1 GHz. Through an ideal equalizer, a
    PRBS7 wave differs from the line's by 0.67 % RMS of its swing, against 3.78 % for the first
-   ladder and 0.72 % for the bridged-T (benches/ladder_fit.py). On the eye the ladder now differs
-   from the bridged-T by 3.1 ps of jitter and 1.0 mV of eye height at most, at tt, ss_cold and
-   ss_hot_bcs (runs/cable_comparison_2026-12-22.csv), so the eye rows stay on the bridged-T. A
-   ladder run takes 342 to 353 s against 93 to 94 s on the bridged-T (two runs at a time).
+   ladder and 0.72 % for the bridged-T (benches/ladder_fit.py). On the eye of the equalizer of then
+   the ladder differed from the bridged-T by 3.1 ps of jitter and 1.0 mV of eye height at most, at tt,
+   ss_cold and ss_hot_bcs (runs/cable_comparison_2026-12-22.csv), so the eye rows stayed on the
+   bridged-T. A ladder run took 342 to 353 s against 93 to 94 s on the bridged-T (two runs at a time).
 
 Dielectric branch turned into a capacitor
    With its corner free, the cascade fit drove the dielectric R-C branch's corner above 1e170 Hz,

@@ -178,8 +178,9 @@ after a fix name the run that gave them.
        that the specification names.
      - low
      - A full-length RLGC ladder of 334 sections a side (benches/cable_ladder.sp) with rows of its
-       own. On the eye it stays within 3.1 ps of jitter and 1.0 mV of eye height of the bridged-T at
-       tt, ss_cold and ss_hot_bcs, so the eye rows stay on the bridged-T (finding 27).
+       own. On an earlier equalizer it stayed within 3.1 ps of jitter and 1.0 mV of eye height of the
+       bridged-T at tt, ss_cold and ss_hot_bcs (finding 27); on the channel as it stands it does not
+       (finding 49).
      - Rows ladder_loss to ladder_cutoff. runs/cable_comparison_2026-12-22.csv.
    * - 20
      - At an input common mode of 0.75 V at ss_cold, the ctle_hf tails keep 153 mV (278 mV at
@@ -255,8 +256,8 @@ Each names the run that showed it.
        against 87.6 ps on the bridged-T.
      - medium
      - Each coil is coupled to the next with k = 0.1, which makes the chain's phase linear to the
-       fourth order. The ladder now differs from the bridged-T by 3.1 ps of jitter and 1.0 mV of eye
-       height at most.
+       fourth order. On the equalizer of then, the ladder differed from the bridged-T by 3.1 ps of
+       jitter and 1.0 mV of eye height at most.
      - runs/cable_comparison_2026-12-22.csv (tt, ss_cold, ss_hot_bcs).
    * - 28
      - The model's PRBS15 jitter over a whole period at tt is 223.1 ps, against the specification's
@@ -396,7 +397,8 @@ Findings 39 to 48 come from the review of the channel as it stood after long run
 were closed (commit 0a6d6d1), by a clean-clone CI run and by operating-point, return-loss and supply
 runs of the schematic channel at each corner, and from the review of the re-plan of its bias, gain and
 input network that followed, by hand calculation and short runs of a copy with its currents scaled to
-the first budget. Figures after a fix name the run that gave them.
+the first budget. Finding 49 comes from later runs of the ladder eye and of the channel's operating
+point at slow, cold corners. Figures after a fix name the run that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -488,3 +490,9 @@ the first budget. Figures after a fix name the run that gave them.
        every corner: 0.20 to 0.31 dB of peaking, and at least 63.8 ohm of real part from 10 MHz to 20
        GHz, so the input is passive.
      - Rows ctle_boost, input_peaking and input_passivity at every corner.
+   * - 49
+     - Bridged-T jitter reads over 10 ps below the ladder's, yet an earlier equalizer's 3.1 ps stood
+       cited; nothing said how to reach the offset loop's settled point where .op stops short.
+     - low
+     - Documents only.
+     - make cable-compare; nothing for the operating point.
