@@ -910,7 +910,8 @@ eye height at tt, ss_cold and ss_hot_bcs (runs/cable_comparison_2026-12-22.csv).
 stands the bridged-T gives less jitter than the specification's ladder, by more than the 10 ps that
 would allow the eye rows to stay on it, so the jitter rows read low against the specification's cable.
 The eye height differs little. The figures below come from ``make cable-compare`` at 0.2 V of source
-swing and the codes of each corner (runs/cable_comparison_2026-12-23.csv).
+swing and the codes of each corner, with the equalizer core extracted and the other blocks as
+schematics (runs/cable_comparison_2026-12-23.csv).
 
 .. list-table::
    :header-rows: 1

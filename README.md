@@ -130,8 +130,8 @@ The bench cable is held to the full-length line at 10 MHz to 1 GHz by rows of th
 earlier equalizer the eye stayed within 3.1 ps and 1.0 mV of the bridged-T at tt, ss_cold and
 ss_hot_bcs (runs/cable_comparison_2026-12-22.csv). On the channel as it stands the bridged-T gives less
 jitter than the specification's ladder, by more than the 10 ps that would allow the eye rows to stay on
-it: 14.9 ps less at tt, 17.6 ps at ss_cold and 8.9 ps at ss_hot_bcs (`make cable-compare`,
-runs/cable_comparison_2026-12-23.csv). The jitter rows therefore read low against the specification's
+it: 14.9 ps less at tt, 17.6 ps at ss_cold and 8.9 ps at ss_hot_bcs (`make cable-compare`, extracted
+core, runs/cable_comparison_2026-12-23.csv). The jitter rows therefore read low against the specification's
 cable. The eye height differs little, by at most 2.8 mV, and on the ladder every figure still holds
 its limit at those three corners (108.5 ps and 199.6 mV at worst). The eye rows still run on the
 bridged-T, whose eye run takes an eighth of the ladder's time.
