@@ -827,6 +827,15 @@ Eye and boost with the mirrored wiring
 
    The eye runs with the R+C netlist took 14 min at tt and 23 min at ss_hot_bcs, two at a time.
 
+Drain bands beside the crossover jog
+   Where each stage's drain bands cross over on its axis, the two outp band ends faced the 0.4 um
+   metal3 jog of outn from 0.21 um over their full 1.2 um, under the 0.24 um that M3.e asks beside a
+   line wider than 0.39 um over a run of more than 1.0 um (four places in the two stages). Neither
+   the kit's KLayout deck (run_drc.py on the whole deck, density aside) nor the sign-off's drc check
+   flagged them; a space check with projection metrics on the merged metal3, with the 0.39 um line
+   found by sizing down and up, finds the four. The band ends now stand 0.25 um off the jog, and the
+   same check finds none.
+
 Driver and bias
 ---------------
 

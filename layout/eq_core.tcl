@@ -366,11 +366,13 @@ proc stage_core {stage} {
     crossover $row(line3) $reach
 
     # Drain bands, crossing over in the gap on the axis: outn on metal3, outp
-    # through a metal4 bridge over it
-    rect metal3 [expr {-$pair_edge}] $band_low(3) -0.41 $band_high(3)
+    # through a metal4 bridge over it. The outp band ends stand 0.25 off the
+    # 0.4 um jog, where they face it over their full 1.2 um: metal3 lines
+    # wider than 0.39 um that run side by side for over 1.0 um keep 0.24 apart.
+    rect metal3 [expr {-$pair_edge}] $band_low(3) -0.45 $band_high(3)
     rect metal3 [expr {-$pair_edge}] $band_low(4) 0.2 $band_high(4)
     rect metal3 -0.2 $band_low(3) $pair_edge $band_high(3)
-    rect metal3 0.41 $band_low(4) $pair_edge $band_high(4)
+    rect metal3 0.45 $band_low(4) $pair_edge $band_high(4)
     rect metal3 -0.2 $band_low(3) 0.2 $band_high(4)
     rect metal4 -2.0 $band_low(3) 0.2 $band_high(3)
     rect metal4 -0.2 $band_low(3) 0.2 $band_high(4)
