@@ -425,8 +425,8 @@ Results
 Every row runs on transistors with the equalizer core extracted from its layout (capacitance only) and
 the other blocks, the pads included, as schematics with junction areas and estimated wire loads. The
 model rows come from the real-number model, fitted at tt by the model bench. The figures come from the
-``signoff run signoff/channel.toml`` that .ci/run made on a clean clone of commit fb66451 on
-2026-12-23 (runs/ci_values_2026-12-23_channel.csv). It ended SIGNOFF OPEN: every row of the
+``signoff run signoff/channel.toml`` that .ci/run made on a clean clone of commit bb82663 on
+2026-12-24 (runs/ci_values_2026-12-24_channel.csv). It ended SIGNOFF OPEN: every row of the
 specification is met, 49 of 50 rows in all, and the open row, supply_gain_mismatch of the project's
 own, is listed in signoff/pending. Where a row runs at both source swings, two common modes or several
 codes, the worse figure is shown. The eyes run on the bridged-T bench cable, whose jitter reads low
@@ -457,12 +457,12 @@ against the specification's ladder (Bench cable).
    * - Peak-to-peak jitter, PRBS7 after the bridged-T cable (ps)
      - at most 200
      - 63.0
-     - 90.9
+     - 90.8
      - 104.7
      - 129.4
-     - 68.1
-     - 109.9
-     - 76.3
+     - 68.0
+     - 109.8
+     - 76.2
    * - Random jitter, RMS, estimate from .noise (ps)
      - none
      - 8.0
@@ -613,9 +613,9 @@ against the specification's ladder (Bench cable).
      - 118.0 / 335.1
      - 117.9 / 305.2
      - 137.3 / 280.5
-     - 75.3 / 191.1
-     - 140.2 / 254.0
-     - 85.2 / 159.8
+     - 75.3 / 191.2
+     - 140.1 / 254.0
+     - 85.1 / 159.8
 
 The rows after the offset-loop ones are the project's own. The random jitter is an estimate. ngspice's
 devices are silent in transient, so the bench divides the RMS output noise from .noise (at the
@@ -645,8 +645,8 @@ The rows below are the project's own, at source_vpp 0.2 V (the ripple rows at bo
      - 0
    * - PRBS15 piece: jitter (ps)
      - at most 200
-     - 90.0
-     - 130.2
+     - 89.9
+     - 130.1
      - 147.2
      - 88.6
    * - PRBS15 piece: eye height (mV)
@@ -657,10 +657,10 @@ The rows below are the project's own, at source_vpp 0.2 V (the ripple rows at bo
      - 197.7
    * - 20 mVpp of 10 MHz on vdd, jitter (ps) / eye height (mV)
      - 200 / 150
-     - 62.1 / 299.1
+     - 62.0 / 299.1
      -
      -
-     - 67.9 / 203.1
+     - 67.9 / 203.2
 
 No bit error was found in any of these runs.
 
@@ -706,7 +706,7 @@ No bit error was found in any of these runs.
      - extracted core
    * - Model jitter against transistors, PRBS7
      - within 20 ps
-     - 0.6 ps (62.4 against 63.0 ps)
+     - 0.6 ps (62.3 against 63.0 ps)
      - model and extracted core
    * - Model jitter against transistors, PRBS15 piece (project's own)
      - within 20 ps
@@ -724,8 +724,8 @@ mismatch like the schematic's.
 Beyond the limits, the design aims at 130 ps of PRBS7 and PRBS15 jitter and 200 mV of eye at every
 corner and crossing, and the bias re-plan at 250 mV of eye, 15.5 mW at tt and -30 dB from vdd to the
 output over the mismatch samples. The jitter holds 130 ps but at ff_cold on the PRBS15 piece (147.2 ps)
-and at 1.1 V common mode at ff_cold and ff_hot_wcs (137.3 and 140.2 ps). The eye holds 200 mV but at
-ff_hot (170.7 mV, 159.8 mV at 1.1 V), at ss_hot_bcs at 1.1 V and on the PRBS15 piece (191.1 and 197.7
+and at 1.1 V common mode at ff_cold and ff_hot_wcs (137.3 and 140.1 ps). The eye holds 200 mV but at
+ff_hot (170.7 mV, 159.8 mV at 1.1 V), at ss_hot_bcs at 1.1 V and on the PRBS15 piece (191.2 and 197.7
 mV), and at the hot crossing of fast transistors with low-value passives (164.0 mV). signoff/pending
 lists each.
 
@@ -846,11 +846,11 @@ from the eye bench's source, cable and termination, each stage's AC response, a 
 limiters' clip levels, and the closed loop's low cut-off. It then runs the model over PRBS7, a whole
 PRBS15 period and the PRBS15 piece in Verilator, runs the transistor eye decks over PRBS7 and the
 piece itself, and measures all of them with benches/eye.py. The model's input is the pulse response at
-ctle_hf's gates, behind the pads' secondary resistors. In the CI run the model gives 62.4 ps and 281.2
-mV against 63.0 ps and 300.0 mV on transistors over PRBS7, and 71.9 ps against 90.0 ps on the piece;
+ctle_hf's gates, behind the pads' secondary resistors. In the CI run the model gives 62.3 ps and 281.2
+mV against 63.0 ps and 300.0 mV on transistors over PRBS7, and 71.9 ps against 89.9 ps on the piece;
 over a whole PRBS15 period it gives 84.2 ps and 278.1 mV, within the specification's stretch of 130
 ps. The planted fault tests/faults/la_stage_pair_length.patch, which draws the limiting pairs at 1.3
-um, moves the model's jitter to 540.9 ps, and the row model_jitter catches it.
+um, moves the model's jitter to 540.8 ps, and the row model_jitter catches it.
 
 .. image:: model_eye.png
 
@@ -959,8 +959,8 @@ drawn core gives the schematic's supply gain within 0.01 dB at every corner. The
 degeneration element over 3 um metal4 trunks under metal5 through via arrays, and the tails return on
 wide straps, which leaves 1.0 to 2.8 ohm of wiring a side beyond the rppd heads. The core measures
 196.2 x 132.9 um (26,100 um2). signoff/eq_core.toml signs it off alone: DRC clean, LVS matched, and
-the boost at code 7/7 on the extracted netlist at four corners (18.87 to 19.32 dB in the CI run of
-fb66451).
+the boost at code 7/7 on the extracted netlist at four corners (18.85 to 19.32 dB in the CI run of
+bb82663).
 
 Each stage takes its tail bias from a pin of its own, so that the bias servo of each stage, outside
 the core, sets its tail current. The two bias lines are parted in the tap column between the stages and

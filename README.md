@@ -31,8 +31,8 @@ shifter, and with 1.2 V sg13_lv MOS only.
 
 Every row runs with the equalizer core extracted from its layout (capacitance only) and the other
 blocks, the pads included, as schematics with junction areas and estimated wire loads. The figures
-come from the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit fb66451
-on 2026-12-23 (runs/ci_values_2026-12-23_channel.csv). It ended SIGNOFF OPEN: every row of the
+come from the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit bb82663
+on 2026-12-24 (runs/ci_values_2026-12-24_channel.csv). It ended SIGNOFF OPEN: every row of the
 specification and 49 of the 50 rows in all are met and 4 of 4 planted faults caught, and the one
 open row, supply_gain_mismatch of the project's own, is listed in signoff/pending. Where a row runs
 at both source swings, two common modes or several codes, the worse figure is shown. The eyes run at
@@ -42,7 +42,7 @@ against the specification's ladder (below).
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_hot_wcs | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors over 254 PRBS7 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Peak-to-peak jitter, PRBS7 after the bridged-T cable (ps) | at most 200 | 63.0 | 90.9 | 104.7 | 129.4 | 68.1 | 109.9 | 76.3 |
+| Peak-to-peak jitter, PRBS7 after the bridged-T cable (ps) | at most 200 | 63.0 | 90.8 | 104.7 | 129.4 | 68.0 | 109.8 | 76.2 |
 | Inner eye height at the slicing phase (mV) | at least 150 | 300.0 | 335.1 | 312.7 | 282.0 | 202.5 | 283.8 | 170.7 |
 | Random jitter, RMS, estimate from .noise (ps) | none | 8.0 | 12.7 | 8.5 | 7.5 | 8.0 | 8.4 | 7.9 |
 | CTLE boost at 640 MHz, codes 7/7, secondary in place (dB) | at least 16 | 19.09 | 19.32 | 18.85 | 18.87 | 18.27 | 18.72 | 18.57 |
@@ -59,7 +59,7 @@ against the specification's ladder (below).
 | Input return loss, worst to 1 GHz (dB) | at most -10 | -22.7 | -23.0 | -23.4 | -20.5 | -20.8 | -23.4 | -20.8 |
 | Input with 1 nH of bond wire a side: peaking (dB) | at most 1 | 0.25 | 0.31 | 0.24 | 0.30 | 0.20 | 0.20 | 0.21 |
 | Input with 1 nH a side: least real part, 10 MHz to 20 GHz (ohm) | at least 0 | 69.6 | 75.0 | 73.7 | 65.3 | 63.8 | 73.7 | 64.3 |
-| Input common mode 0.7 and 1.1 V: jitter (ps) / eye height (mV), no bit error | 200 / 150 | 72.5 / 297.7 | 118.0 / 335.1 | 117.9 / 305.2 | 137.3 / 280.5 | 75.3 / 191.1 | 140.2 / 254.0 | 85.2 / 159.8 |
+| Input common mode 0.7 and 1.1 V: jitter (ps) / eye height (mV), no bit error | 200 / 150 | 72.5 / 297.7 | 118.0 / 335.1 | 117.9 / 305.2 | 137.3 / 280.5 | 75.3 / 191.2 | 140.1 / 254.0 | 85.1 / 159.8 |
 
 The power row at tt is 17.15 to 17.22 mW with data (limit 20 mW, and 17.5 mW as the bias re-plan's
 bound), and 16.82 mW idle (block_current at tt, 1.2 V; doc/datasheet.rst, bias and power). The gain
@@ -76,9 +76,9 @@ swings.
 | Row (project's own) | Limit | tt | ss_cold | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
 | PRBS15 piece of 600 bits with its runs of 15 and 14: bit errors | 0 | 0 | 0 | 0 | 0 |
-| PRBS15 piece: jitter (ps) | at most 200 | 90.0 | 130.2 | 147.2 | 88.6 |
+| PRBS15 piece: jitter (ps) | at most 200 | 89.9 | 130.1 | 147.2 | 88.6 |
 | PRBS15 piece: eye height (mV) | at least 150 | 299.1 | 334.0 | 281.7 | 197.7 |
-| 20 mVpp of 10 MHz on vdd: jitter (ps) / eye height (mV) | 200 / 150 | 62.1 / 299.1 | | | 67.9 / 203.1 |
+| 20 mVpp of 10 MHz on vdd: jitter (ps) / eye height (mV) | 200 / 150 | 62.0 / 299.1 | | | 67.9 / 203.2 |
 
 | Row at tt | Limit | Figure |
 |---|---|---|
@@ -89,28 +89,30 @@ swings.
 | Eye height over the same 10 samples | at least 150 mV | 286.4 to 301.3 mV |
 | Power over the same 10 samples | at most 20 mW | 16.70 to 17.16 mW |
 | Worst gain from vdd to the output over 10 mismatch samples (project's own) | at most -20 dB | -25.1 to -8.6 dB, not met |
-| Model jitter against transistors, PRBS7 | within 20 ps | 0.6 ps (62.4 against 63.0 ps) |
+| Model jitter against transistors, PRBS7 | within 20 ps | 0.6 ps (62.3 against 63.0 ps) |
 | Model jitter against transistors, PRBS15 piece (project's own) | within 20 ps | 18.1 ps |
-| Model jitter, PRBS7 (project's own) | at most 200 ps | 62.4 ps |
+| Model jitter, PRBS7 (project's own) | at most 200 ps | 62.3 ps |
 | Model jitter over a whole PRBS15 period (stretch, gates nothing) | at most 130 ps | 84.2 ps, met |
 
 signoff/eq_core.toml signs the drawn core off alone (SIGNOFF PASS in the same CI run): DRC finds
-nothing, LVS matches, and the boost at codes 7/7 is 18.87 to 19.32 dB over tt, ss_cold, ss_hot and
-ff_cold (runs/ci_values_2026-12-23_eq_core.csv). The planted faults were caught: the small shelf
+nothing, LVS matches, and the boost at codes 7/7 is 18.85 to 19.32 dB over tt, ss_cold, ss_hot and
+ff_cold (runs/ci_values_2026-12-24_eq_core.csv). The planted faults were caught: the small shelf
 capacitor of ctle_mf by ctle_shelf (0.52 dB at ss_hot_bcs), the inject reference's filter on vss by
 supply_gain (+25.1 dB at ss_cold), a tail servo's replica drawn at half a tail finger by
-block_current_spread (+150.5 % at ss_cold, 1.08 V), the 1.3 um limiting pairs by model_jitter (540.9
+block_current_spread (+150.5 % at ss_cold, 1.08 V), the 1.3 um limiting pairs by model_jitter (540.8
 ps), and the short across a source trunk of the drawn core by LVS.
 
-The same CI run took 24 min 57 s of wall time on an 8-core machine that ran nothing else and 166
-CPU-min (9908.4 s user and 52.4 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME);
-the channel's configuration took 1441 s, of which 281 s were the four planted faults, and the core's
-12 s. A second clean-clone run, of commit 380f33d (a bench comment and an unused save changed since),
-gave the same values in 33 min 25 s and 224 CPU-min (13377.7 s user and 69.7 s system), also with
-the machine otherwise idle, so the time varies from run to run by a third. The first run is within
-the specification's aim of 30 minutes on 8 cores and the second is not, and both are above the 100
-CPU-min of the earlier channel, mostly from the common-mode eyes now run at every corner; on 2 cores
-the CI would take 85 to 115 minutes.
+The same CI run took 61 min 36 s of wall time on an 8-core machine on which nothing else was started
+during it, and 425 CPU-min (25389.1 s user and 104.6 s system, from `/usr/bin/time -v bash .ci/run`
+with an empty HOME); the channel's configuration took 3586 s, of which 557 s were the four planted
+faults, and the core's 28 s. The clean-clone run of commit 296e6d3, the same benches on the drawing
+before its last change, took 29 min 50 s and 11796 s of user time, and earlier ones 24 min 57 s and
+166 CPU-min (commit fb66451) and 33 min 25 s and 224 CPU-min (commit 380f33d). The drawing does not
+set the difference: the tt eye bench (`signoff sim signoff/channel.toml eye --corner tt --at
+source_vpp=0.2 -j 1`), run on commits 296e6d3 and bb82663 side by side after this CI run, took 731.6
+and 731.7 s of user time. Only the fb66451 and 296e6d3 runs are within the specification's aim of 30
+minutes on 8 cores; every run is above the 100 CPU-min of the earlier channel, mostly from the
+common-mode eyes now run at every corner, and on 2 cores the CI would take 85 to 215 minutes.
 
 The jitter rows are deterministic jitter over every crossing of the compared record. The random
 jitter is an estimate, the RMS output noise from .noise at the no-signal point divided by the mean
@@ -119,7 +121,7 @@ slicing phase, midway between the mean crossings.
 
 The margins aimed at beyond the limits hold only in part (signoff/pending): the eye stays below 200
 mV at ff_hot (170.7 mV, 159.8 mV at 1.1 V common mode), at ss_hot_bcs at 1.1 V and on the PRBS15
-piece (191.1 and 197.7 mV), and at the hot crossing of fast transistors with low-value passives
+piece (191.2 and 197.7 mV), and at the hot crossing of fast transistors with low-value passives
 (164.0 mV, crossings/channel_crossings.toml at x_ff_hot_low); the jitter exceeds 130 ps at ff_cold on
 the PRBS15 piece and at 1.1 V, and at ff_hot_wcs at 1.1 V; power at tt is above the re-plan's goal of
 15.5 mW. The crossings were not run again as a whole after the re-plan.
